@@ -17,14 +17,28 @@ reason (CI prints it).
 
 ## Figures of the spine
 
-From the `make check` inside `.ci/run` on a fresh clone, 2026-12-17
-(docs/ci-time.md):
+Taken from the `make check` inside `.ci/run` on a fresh clone of main,
+2026-12-17, 8 cores (the run of docs/ci-time.md), and from the committed
+Liberty that run judged. Each row names its conditions and the source it
+was read from; `tests/test_05_docs.py` reads every source again after
+`make check` and compares it with the value printed here, at the precision
+printed.
 
-| figure | value |
-|---|---|
-| `dpl_nand2_1` CLK to X_T evaluate delay (0.2 ns CLK transition, 5 fF), tt_025C_1v80 / ss_n40C_1v60 | 0.220 ns / 0.394 ns (the Liberty tables; the independent bench of G10 within 5 % or 2 ps) |
-| `dpl_nand2_1` balance at tt_025C_1v80 (section 8): NED, NSD | 0.0197, 0.0054 (targets 0.05, 0.01); Emin 60.13 fJ on 11>01, Emax 61.34 fJ on 10>10 |
-| `spine3` setup slack, tt_025C_1v80 (RC nom) / ss_n40C_1v60 (RC max) | 1.98 ns / 1.87 ns; detailed route 0 violations; DRC and LVS clean |
+| figure | conditions | value | source |
+|---|---|---|---|
+| dpl_nand2_1 evaluate delay, CLK rise to X_T rise (Liberty, worst vector) | tt_025C_1v80, CLK transition 0.05 ns, 0.005 pF on each rail, clocked steady state | 0.196 ns | Liberty lib/axle__tt_025C_1v80.lib, dpl_nand2_1 X_T rising_edge cell_rise at index_1 0.05, index_2 0.005 |
+| the same | ss_n40C_1v60, CLK transition 0.05 ns, 0.005 pF on each rail, clocked steady state | 0.292 ns | Liberty lib/axle__ss_n40C_1v60.lib, dpl_nand2_1 X_T rising_edge cell_rise at index_1 0.05, index_2 0.005 |
+| dpl_nand2_1 NED (section 8; target 0.05) | tt_025C_1v80, 0.005 pF on each rail, the stream of section 7 (16 ordered pairs) | 0.0197 | report reports/balance/dpl_nand2_1 field ned |
+| dpl_nand2_1 NSD (section 8; target 0.01) | the same run | 0.0054 | report reports/balance/dpl_nand2_1 field nsd |
+| dpl_nand2_1 least energy per cycle (vector pair) | the same run | 60.13 fJ (11>01) | report reports/balance/dpl_nand2_1 fields emin_fj, vec_emin |
+| dpl_nand2_1 greatest energy per cycle (vector pair) | the same run | 61.34 fJ (10>10) | report reports/balance/dpl_nand2_1 fields emax_fj, vec_emax |
+| spine3 setup slack (worst) | tt_025C_1v80, RC nom, the SDC, derates and limits of spec.json | 1.98 ns | report blocks/spine3/spine3.timing.tt_025C_1v80 field setup_wns_ns |
+| spine3 setup slack (worst) | ss_n40C_1v60, RC max, the SDC, derates and limits of spec.json | 1.87 ns | report blocks/spine3/spine3.timing.ss_n40C_1v60 field setup_wns_ns |
+| spine3 detailed-route violations | OpenROAD detailed_placement and detailed_route on the committed LEF | 0 | report blocks/spine3/spine3.route field drt_report_violations |
+
+The evaluate delays above are the Liberty's CLK arcs; OpenSTA does not yet
+time a path through two gates (the evaluate-through arcs of section 6 are
+on docs/unmet.tsv).
 
 ## Set up and run on a fresh machine
 

@@ -1,7 +1,8 @@
 # Rules for every helper working on axle-duals
 
-- Read first: docs/DESIGN.md, docs/spec/SPECIFICATION.md, and issue 2
-  (`issues show 2`; only read issues, never call `issues resolved/blocked/note`).
+- Read first: docs/DESIGN.md, docs/spec/SPECIFICATION.md, and the issue in
+  work (`issues show N`; only read issues, never call `issues
+  resolved/blocked/note`).
 - Edit only the files and folders assigned to you. A problem found in a file
   you cannot touch goes in your final message (the lead adds it to
   docs/unmet.tsv). Scratch work only under /tmp/<your-name>/.
@@ -48,4 +49,15 @@
   Makefiles. Prefer a tool's own writer/reader to one of ours.
 - Commit nothing that is build output: GDS, .ext, .spef, .def, logs, build/.
 - Keep every run of a slow tool short; CI's whole limit is the
-  specification's ci.max_minutes on 8 cores, with many gates.
+  specification's ci.max_minutes on 2 cores as on 8, with many gates.
+- Build into your own folder: `AXLE_BUILD=/tmp/<your-name>/build` for every
+  make, bin/axle or pytest run (never the tree's build/, which the lead's
+  runs use). Run only the pytest files you touch (`-n 4` at most).
+- Every gate deletes its old report before it checks its tools and inputs,
+  and writes a report whose fields carry its verdict (the summary re-judges
+  them). Planted faults are patches in tests/patches applied to a copy;
+  a patch's first lines say it is a deliberate test bug.
+- A test case that fails (a real miss of the product) stays in; say so in
+  your final message, with the case, so that the lead lists it on
+  docs/unmet.tsv. Never weaken a check or a design to make a case pass.
+- Facts and figures from elsewhere carry over; sentences and code do not.
