@@ -45,7 +45,7 @@ ref     = $(ROOT)/cells/$(call name,$(1))/$(1).ref.spice
 SRC     := $(wildcard $(ROOT)/tcl/*.tcl $(ROOT)/cells/*/*.tcl $(ROOT)/bench/*.sp) $(ROOT)/docs/spec/spec.json
 
 .PHONY: check test corners cells views arrays summary clean \
-        G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 balance pins
+        G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 balance pins yosys
 .DELETE_ON_ERROR:
 
 check:
@@ -53,7 +53,7 @@ check:
 	$(MAKE) --no-print-directory -k -j$(NPROC) gates; \
 	$(PYTHON) $(ROOT)/scripts/summary.py $(R) $(EXPECTED)
 
-gates: G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 balance pins
+gates: G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 balance pins yosys
 
 # the README's test command: the gates, then the tests (which read the gate
 # reports); both run to the end, and either failing fails the target
@@ -120,6 +120,15 @@ $(R)/G9/%.rpt: $(BUILD)/stamps/views
 	-$(AXLE) g9 $(call name,$*) $(call drive,$*) $(ROOT)/verilog/$*.v $(ROOT)/lib/axle__$(TT).lib
 $(R)/G6/axle.rpt: $(BUILD)/stamps/views
 	-$(AXLE) g6 axle "$(foreach c,$(CORNERS),$(ROOT)/lib/axle__$(c).lib)"
+# G8 of each merged Liberty file users read, against the one merged from the
+# regenerated pieces (same rules as a piece; the shorter stem wins over the
+# piece rule below)
+$(R)/G8/axle__%.rpt: $(BUILD)/stamps/views
+	-$(AXLE) liberty_compare $(ROOT)/lib/axle__$*.lib $(AXLE_VIEWS)/lib/axle__$*.lib $@
+# Yosys reads the committed merged Liberty files and Verilog models, as a
+# synthesis user would
+$(R)/yosys/axle.rpt: $(wildcard $(ROOT)/lib/axle__*.lib $(ROOT)/verilog/*.v) $(ROOT)/tcl/yosys.tcl
+	-$(AXLE) yosys axle "$(CELLS)" "$(foreach c,$(CORNERS),$(ROOT)/lib/axle__$(c).lib)" $(ROOT)/verilog $@
 $(R)/balance/%.rpt: $(call STAMP,%)
 	-$(AXLE) balance $* $(call cdir,$*)/$*.pex.spice $@
 
@@ -145,7 +154,8 @@ REP_G4  := $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(R)/G4/$(c)__$(k).rpt))
 REP_G5  := $(foreach c,$(PHYS),$(R)/G5/$(c).rpt)
 REP_G6  := $(R)/G6/axle.rpt
 REP_G7  := $(foreach c,$(CELLS),$(R)/G7/$(c).rpt)
-REP_G8  := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(R)/G8/$(c)__$(k).rpt))
+REP_G8  := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(R)/G8/$(c)__$(k).rpt)) \
+           $(foreach k,$(CORNERS),$(R)/G8/axle__$(k).rpt)
 REP_G9  := $(foreach c,$(CELLS),$(R)/G9/$(c).rpt)
 REP_G10 := $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(R)/G10/$(c)__$(k).rpt))
 REP_G11 := $(foreach c,$(CELLS),$(R)/G11/$(c).rpt)
@@ -153,6 +163,7 @@ REP_G12 := $(BUILD)/blocks/spine3/spine3.rpt
 REP_G13 := $(foreach c,$(CELLS),$(R)/G13/$(c).rpt)
 REP_bal := $(foreach c,$(LOGIC),$(R)/balance/$(c).rpt)
 REP_pin := $(foreach c,$(CELLS),$(R)/pins/$(c).rpt)
+REP_yosys := $(R)/yosys/axle.rpt
 
 G1: $(REP_G1)
 G2: $(REP_G2)
@@ -168,6 +179,7 @@ G11: $(REP_G11)
 G13: $(REP_G13)
 balance: $(REP_bal)
 pins: $(REP_pin)
+yosys: $(REP_yosys)
 
 # G12: the routed block, on the committed LEF and Liberty and this build's
 # cell GDS (flow/Makefile)
@@ -176,7 +188,7 @@ G12: $(foreach c,$(CELLS),$(call STAMP,$(c)))
 
 EXPECTED = $(REP_G1) $(REP_G2) $(REP_G3) $(REP_G4) $(REP_G5) $(REP_G6) $(REP_G7) \
            $(REP_G8) $(REP_G9) $(REP_G10) $(REP_G11) $(REP_G12) $(REP_G13) \
-           $(REP_pin) $(REP_bal)
+           $(REP_pin) $(REP_bal) $(REP_yosys)
 
 # ---- every corner of section 5 (not in CI) ------------------------------------
 corners: VIEWS := all

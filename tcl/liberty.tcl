@@ -10,12 +10,17 @@
 #   axle::merge_liberty CORNER ?PIECEDIR? ?OUT?
 #        merge every piece of the corner into lib/axle__<corner>.lib
 #   axle::g6 SUBJECT FILES     G6 report build/reports/G6/SUBJECT.rpt
-#   axle::liberty_compare COMMITTED REGEN REPORT      G8 judgement
+#   axle::liberty_compare COMMITTED REGEN REPORT      G8 judgement, of a
+#        piece (lib/pieces/<cn>__<corner>.lib) or of a merged library
+#        (lib/axle__<corner>.lib against the one merged from the
+#        regenerated pieces), with the same rules
 #   axle::g8 NAME DRIVE CORNER NETLIST   regenerate into build/char/ and
 #        compare with lib/pieces/<cn>__<corner>.lib
 #   axle::liberty_parse FILE   -> list of {key values} (figures of a file)
-# Each gate writes its report (first line `verdict: pass|fail`) and returns
-# pass, or raises a one-line error naming the report on fail.
+# Each gate deletes its old report first, then checks its tools and inputs,
+# writes its report (first line `verdict: pass|fail`, then the fields the
+# verdict rests on) and returns pass, or raises a one-line error naming the
+# report on fail.
 #
 # Units: time 1 ns, capacitance 1 pF, voltage 1 V, current 1 mA, leakage
 # 1 nW; internal energy in pF * V^2 = pJ. Every piece is a complete library
@@ -446,6 +451,8 @@ proc axle::lib::compare {committed regen} {
     foreach kv [axle::liberty_parse $regen] { dict set ra [join [lindex $kv 0] /] [lindex $kv 1] }
     set res [dict create compared 0 failed 0 missing_in_regenerated 0 missing_in_committed 0 \
         worst_ratio 0.0 worst_key none first_failure none]
+    dict set res cells_committed [axle::lib::cell_names $ca]
+    dict set res cells_regenerated [axle::lib::cell_names $ra]
     set fails {}
     dict for {k cv} $ca {
         if {![dict exists $ra $k]} {
@@ -508,36 +515,74 @@ proc axle::report {path verdict pairs} {
     return [axle::write_atomic $path $t]
 }
 
-# G8 on one piece: writes REPORT; returns pass, or raises a one-line error
-# naming the report on fail (after writing it).
+# A gate's first step: its old report goes before it checks its tools and
+# inputs, so that a run that stops early leaves no report to be judged.
+proc axle::report_delete {path} {
+    file delete -force $path
+    if {[file exists $path]} { axle::fail "old report $path could not be deleted" }
+}
+
+# Names of the cell groups of a parsed file (dict key -> values).
+proc axle::lib::cell_names {parsed} {
+    set names {}
+    dict for {k v} $parsed {
+        set p [split $k /]
+        if {[llength $p] == 2 && $v eq "group" && [regexp {^cell \(([^)]*)\)$} [lindex $p 1] -> n]} {
+            lappend names $n
+        }
+    }
+    return $names
+}
+
+# G8 on one piece or one merged library: deletes the old REPORT, compares,
+# writes REPORT; returns pass, or raises a one-line error naming the file
+# and the report on fail (after writing it). A pass rests on: compared > 0,
+# failed 0, missing_in_regenerated 0, missing_in_committed 0, and both
+# files holding the same cells (cells_committed = cells_regenerated > 0).
 proc axle::liberty_compare {committed regen report} {
-    set pairs [list committed [file normalize $committed] regenerated [file normalize $regen] \
-        tol_rel [axle::spec liberty regen_tol_rel] tol_abs_ns [axle::spec liberty regen_tol_abs_ns]]
-    if {[catch {axle::lib::compare $committed $regen} r]} {
-        lappend pairs error $r
+    axle::report_delete $report
+    set pairs [list committed [file normalize $committed] regenerated [file normalize $regen]]
+    set rc [catch {
+        lappend pairs tol_rel [axle::spec liberty regen_tol_rel] tol_abs_ns [axle::spec liberty regen_tol_abs_ns]
+        foreach {k f} [list committed $committed regenerated $regen] {
+            if {![file isfile $f] || ![file readable $f]} { axle::fail "no $k Liberty file $f" }
+            if {[file size $f] == 0} { axle::fail "$k Liberty file $f is empty" }
+        }
+        axle::lib::compare $committed $regen
+    } r]
+    if {$rc} {
+        lappend pairs error [regsub {^axle: } $r {}]
         axle::report $report fail $pairs
         axle::fail "G8 [file tail $committed]: [regsub {^axle: } $r {}]; report $report"
     }
+    set nc [llength [dict get $r cells_committed]]
+    set nr [llength [dict get $r cells_regenerated]]
     set ok [expr {[dict get $r failed] == 0 && [dict get $r missing_in_regenerated] == 0 \
-        && [dict get $r missing_in_committed] == 0 && [dict get $r compared] > 0}]
+        && [dict get $r missing_in_committed] == 0 && [dict get $r compared] > 0 \
+        && $nc > 0 && [lsort [dict get $r cells_committed]] eq [lsort [dict get $r cells_regenerated]]}]
+    lappend pairs cells_committed $nc cells_regenerated $nr
     foreach k {compared failed missing_in_regenerated missing_in_committed worst_ratio worst_key first_failure} {
         lappend pairs $k [dict get $r $k]
     }
     set v [expr {$ok ? "pass" : "fail"}]
     axle::report $report $v $pairs
     if {!$ok} {
-        axle::fail "G8 [file tail $committed]: [dict get $r failed] of [dict get $r compared] figures outside the tolerance, [dict get $r missing_in_regenerated] missing in the regenerated file, [dict get $r missing_in_committed] in the committed one; report $report"
+        if {$nc == 0} {
+            axle::fail "G8 [file tail $committed]: no cell group in the committed file $committed; report $report"
+        }
+        axle::fail "G8 [file tail $committed]: [dict get $r failed] of [dict get $r compared] figures outside the tolerance (first: [dict get $r first_failure]), [dict get $r missing_in_regenerated] missing in the regenerated file, [dict get $r missing_in_committed] in the committed one; report $report"
     }
     return pass
 }
 
 proc axle::g8 {name drive corner netlist} {
+    set report [axle::builddir reports G8 ${name}_${drive}__$corner.rpt]
+    axle::report_delete $report
     set cn [axle::cellid $name $drive]
     set regen [axle::builddir char ${cn}__$corner.lib]
     set committed [file join [axle::root] lib pieces ${cn}__$corner.lib]
-    set report [axle::builddir reports G8 ${cn}__$corner.rpt]
     if {[catch {axle::liberty_piece $name $drive $corner $netlist $regen} e]} {
-        axle::report $report fail [list committed $committed regenerated $regen error $e]
+        axle::report $report fail [list committed $committed regenerated $regen error [regsub {^axle: } $e {}]]
         axle::fail "G8 $cn $corner: regeneration failed: [regsub {^axle: } $e {}]; report $report"
     }
     return [axle::liberty_compare $committed $regen $report]
@@ -546,50 +591,68 @@ proc axle::g8 {name drive corner netlist} {
 # --- G6: OpenSTA reads the file ---------------------------------------------
 
 # One sta process per file (pieces of a corner share a library name).
-# Returns pass, or raises a one-line error naming the report on fail.
+# Deletes the old report, then checks the tool and the files. Returns pass,
+# or raises a one-line error naming the file and the report on fail. A pass
+# rests on: files > 0, read = files, failed 0; each file_<n> line says
+# "<path>: read" (no error or warning line in OpenSTA's output, one library
+# read) and file_<n>_cells > 0 (OpenSTA's own count of the library's cells).
 proc axle::g6 {subject files} {
     set report [axle::builddir reports G6 $subject.rpt]
-    set pairs {}
-    set ok 1
+    axle::report_delete $report
     if {[auto_execok sta] eq ""} {
-        axle::report $report fail [list error "missing tool: sta"]
+        axle::report $report fail [list files [llength $files] read 0 failed [llength $files] error "missing tool: sta"]
         axle::fail "G6 $subject: missing tool: sta; report $report"
     }
     if {[llength $files] == 0} {
-        axle::report $report fail [list error "no Liberty file given"]
+        axle::report $report fail [list files 0 read 0 failed 0 error "no Liberty file given"]
         axle::fail "G6 $subject: no Liberty file given; report $report"
     }
     set dir [axle::builddir run g6_$subject]
     file mkdir $dir
+    set pairs {}
     set n 0
     set bad 0
+    set good 0
+    set first ""
     foreach f $files {
         incr n
         set f [file normalize $f]
-        if {![file readable $f]} {
-            set ok 0; incr bad
-            lappend pairs "file_$n" "$f: missing"
-            continue
-        }
-        set script [file join $dir read_$n.tcl]
-        axle::write_atomic $script "read_liberty [list $f]\nputs \"AXLE_LIBS \[llength \[get_libs *\]\]\"\n"
-        set rc [catch {exec sta -no_init -no_splash -exit $script 2>@1} out]
-        set msgs {}
-        foreach line [split $out \n] {
-            if {[regexp -nocase {error|warning} $line]} { lappend msgs [string trim $line] }
-        }
-        set read [regexp {AXLE_LIBS ([1-9][0-9]*)} $out]
-        if {$rc || [llength $msgs] || !$read} {
-            set ok 0; incr bad
-            set why [expr {[llength $msgs] ? [lindex $msgs 0] : ($rc ? "sta exit status non-zero" : "library not read")}]
-            lappend pairs "file_$n" "$f: $why"
+        set why ""
+        if {![file isfile $f] || ![file readable $f]} {
+            set why "missing"
+        } elseif {[file size $f] == 0} {
+            set why "empty"
         } else {
-            lappend pairs "file_$n" "$f: read"
+            set script [file join $dir read_$n.tcl]
+            axle::write_atomic $script "read_liberty [list $f]\nputs \"AXLE_LIBS \[llength \[get_libs *\]\] AXLE_CELLS \[llength \[get_lib_cells */*\]\]\"\n"
+            set rc [catch {exec sta -no_init -no_splash -exit $script 2>@1} out]
+            set msgs {}
+            foreach line [split $out \n] {
+                if {[regexp -nocase {error|warning} $line]} { lappend msgs [string trim $line] }
+            }
+            if {![regexp {AXLE_LIBS ([0-9]+) AXLE_CELLS ([0-9]+)} $out -> nl nc]} { set nl 0; set nc 0 }
+            if {[llength $msgs]} {
+                set why [lindex $msgs 0]
+            } elseif {$rc} {
+                set why "sta exit status non-zero"
+            } elseif {$nl != 1} {
+                set why "library not read"
+            } elseif {$nc == 0} {
+                set why "no cell in the library"
+            }
+        }
+        if {$why ne ""} {
+            incr bad
+            lappend pairs "file_$n" "$f: $why"
+            if {$first eq ""} { set first "$f: $why" }
+        } else {
+            incr good
+            lappend pairs "file_$n" "$f: read" "file_${n}_cells" $nc
         }
     }
-    set pairs [concat [list files $n failed $bad] $pairs]
-    set v [expr {$ok ? "pass" : "fail"}]
-    axle::report $report $v $pairs
-    if {!$ok} { axle::fail "G6 $subject: $bad of $n Liberty files not read cleanly by OpenSTA; report $report" }
+    set pairs [concat [list files $n read $good failed $bad] $pairs]
+    set ok [expr {$n > 0 && $good == $n && $bad == 0}]
+    axle::report $report [expr {$ok ? "pass" : "fail"}] $pairs
+    if {!$ok} { axle::fail "G6 $subject: $bad of $n Liberty files not read cleanly by OpenSTA (first: $first); report $report" }
     return pass
 }

@@ -10,8 +10,13 @@
 #        and cell_fall (precharge) entries at the middle CLK transition and
 #        middle load of the tables. Tap and fill: empty modules with supply
 #        ports, as sky130_fd_sc_hd does.
-#   axle::g9 NAME DRIVE ?VFILE? ?LIB?  report build/reports/G9/<cn>.rpt;
-#        returns pass, or raises a one-line error naming the report on fail
+#   axle::g9 NAME DRIVE ?VFILE? ?LIB?  report build/reports/G9/<cn>.rpt
+#        (the old one deleted first); returns pass, or raises a one-line
+#        error naming the report on fail. A logic cell: every delay its
+#        model carries is compared with the Liberty entry (compared > 0,
+#        failed 0, worst_diff_ns and worst_key the largest difference). A
+#        physical cell: the Liberty holds its cell group with an area and
+#        the four pg pins, and the model holds its module with no delay.
 #   axle::liberty_entry LIB CELL PIN TIMING_TYPE TABLE -> {index_1 index_2 rows}
 
 namespace eval axle::vlog {}
@@ -169,38 +174,85 @@ proc axle::write_verilog {name drive {lib ""} {out ""}} {
     return [axle::write_atomic $out [axle::vlog::text $name $drive $lib]]
 }
 
-# G9: every specify delay equals the Liberty tt entry to 1 fs.
+# The G9 limit in ns, read from the specification's section 11 table (the
+# row "| G9 | ... | equal to N fs |"): docs/spec/spec.json holds no value
+# for it.
+proc axle::vlog::tol_ns {} {
+    set md [file join [file dirname [axle::specfile]] SPECIFICATION.md]
+    if {![file readable $md]} { axle::fail "no G9 limit: specification text $md missing" }
+    set t [axle::read_file $md]
+    if {![regexp -line {^\|\s*G9\s*\|[^|]*\|\s*equal to ([0-9.eE+-]+) fs\s*\|\s*$} $t -> fs] \
+            || ![string is double -strict $fs] || $fs <= 0} {
+        axle::fail "specification $md: no G9 limit 'equal to N fs' in the section 11 table"
+    }
+    return [expr {$fs * 1e-6}]
+}
+
+# G9: every specify delay equals the Liberty tt entry to the limit.
 proc axle::g9 {name drive {vfile ""} {lib ""}} {
-    set cn [axle::cellid $name $drive]
+    set report [axle::builddir reports G9 ${name}_$drive.rpt]
+    axle::report_delete $report
     if {$lib eq ""} { set lib [axle::vlog::default_lib] }
+    set cn ${name}_$drive
     if {$vfile eq ""} { set vfile [file join [axle::root] verilog $cn.v] }
-    set report [axle::builddir reports G9 $cn.rpt]
-    set pairs [list verilog [file normalize $vfile] liberty [file normalize $lib] tol_ns 1e-6]
+    set pairs [list cell $cn verilog [file normalize $vfile] liberty [file normalize $lib]]
+    set res {}
     set rc [catch {
-        if {[axle::celldef $name kind] ne "logic"} {
-            # no delays: the module must exist with no specify block
-            set v [axle::read_file $vfile]
-            if {![regexp "module $cn\\M" $v]} { axle::fail "no module $cn in $vfile" }
-            if {[string first specify $v] >= 0} { axle::fail "$vfile: specify block in a cell with no arcs" }
-            set res [list compared 0 failed 0]
+        set cn [axle::cellid $name $drive]
+        set kind [axle::celldef $name kind]
+        lappend pairs kind $kind tol_ns [axle::vlog::tol_ns]
+        foreach {k f} [list Verilog $vfile Liberty $lib] {
+            if {![file isfile $f] || ![file readable $f]} { axle::fail "no $k file $f" }
+            if {[file size $f] == 0} { axle::fail "$k file $f is empty" }
+        }
+        set v [axle::read_file $vfile]
+        if {![regexp "(?n)^\\s*module\\s+$cn\\s*\\(" $v]} { axle::fail "no module $cn in $vfile" }
+        set res [axle::vlog::liberty_cell $cn $lib]
+        if {$kind ne "logic"} {
+            # no arcs: the module must hold no specify block
+            if {[regexp {\mspecify\M|=>} [regsub -all -line {//.*$} $v {}]]} { axle::fail "$vfile: delay or specify block in $cn, a cell with no arcs" }
+            lappend res compared 0 failed 0 worst_diff_ns 0 worst_key none first_failure none
         } else {
-            set res [axle::vlog::g9_compare $name $cn $vfile $lib]
+            lappend res {*}[axle::vlog::g9_compare $name $cn $vfile $lib [axle::vlog::tol_ns]]
         }
     } err]
     if {$rc} {
-        lappend pairs error $err
+        lappend pairs {*}$res error [regsub {^axle: } $err {}]
         axle::report $report fail $pairs
         axle::fail "G9 $cn: [regsub {^axle: } $err {}]; report $report"
     }
     set pairs [concat $pairs $res]
-    set ok [expr {[dict get $res failed] == 0 && ([axle::celldef $name kind] ne "logic" || [dict get $res compared] > 0)}]
+    set ok [expr {[dict get $res liberty_cell] eq $cn && [dict get $res failed] == 0 \
+        && ($kind ne "logic" || [dict get $res compared] > 0)}]
     set v [expr {$ok ? "pass" : "fail"}]
     axle::report $report $v $pairs
-    if {!$ok} { axle::fail "G9 $cn: [dict get $res failed] of [dict get $res compared] delays differ from the Liberty tt values by more than 1 fs; report $report" }
+    if {!$ok} { axle::fail "G9 $cn: [dict get $res failed] of [dict get $res compared] delays differ from the Liberty tt values by more than [dict get $pairs tol_ns] ns (first: [dict get $res first_failure]); report $report" }
     return pass
 }
 
-proc axle::vlog::g9_compare {name cn vfile lib} {
+# The cell's group in the Liberty file: its area (> 0) and its four pg pins
+# (VGND VNB VPB VPWR). Fails when the group or one of them is not there.
+proc axle::vlog::liberty_cell {cn lib} {
+    set area none
+    set pg {}
+    set found 0
+    foreach kv [axle::liberty_parse $lib] {
+        lassign $kv path vals
+        if {[lindex $path 1] ne "cell ($cn)"} continue
+        if {[llength $path] == 2 && $vals eq "group"} { set found 1 }
+        if {[llength $path] == 3 && [lindex $path 2] eq "area"} { set area [lindex $vals 0] }
+        if {[llength $path] == 3 && [regexp {^pg_pin \(([^)]*)\)$} [lindex $path 2] -> p]} { lappend pg $p }
+    }
+    if {!$found} { axle::fail "Liberty $lib holds no cell $cn" }
+    set res [list liberty_cell $cn liberty_area $area liberty_pg_pins [lsort $pg]]
+    if {![string is double -strict $area] || $area <= 0} { axle::fail "Liberty $lib: cell $cn has area '$area'" }
+    if {[lsort $pg] ne [lsort {VGND VNB VPB VPWR}]} { axle::fail "Liberty $lib: cell $cn has pg pins '[lsort $pg]', not VGND VNB VPB VPWR" }
+    return $res
+}
+
+# Every delay line of the model, compared with the Liberty entry it was read
+# from. Returns the report figures; the worst is the largest difference.
+proc axle::vlog::g9_compare {name cn vfile lib tol} {
     set v [axle::read_file $vfile]
     set dl [axle::vlog::delays $name $cn $lib]
     set found [dict create]
@@ -209,29 +261,32 @@ proc axle::vlog::g9_compare {name cn vfile lib} {
             if {![string is double -strict $r] || ![string is double -strict $f]} {
                 axle::fail "$vfile: unparsed delay line '[string trim $line]'"
             }
+            if {[dict exists $found $p]} { axle::fail "$vfile: two CLK => $p delays" }
+            if {$p ni [axle::char::out_rails $name]} { axle::fail "$vfile: delay to unknown pin $p" }
             dict set found $p [list $r $f]
-        } elseif {[regexp {=>|specparam|\$setup|\$hold} $line]} {
+        } elseif {[regexp {=>|\*>|specparam|\$setup|\$hold|\$width|\$recovery|\$removal|\$period} $line]} {
             axle::fail "$vfile: unparsed timing line '[string trim $line]'"
         }
     }
     set n 0
     set bad 0
     set worst 0.0
+    set wkey none
     set first none
     foreach rail [axle::char::out_rails $name] {
         if {![dict exists $found $rail]} { axle::fail "$vfile: no CLK => $rail delay" }
         foreach vv [dict get $found $rail] lv [dict get $dl $rail] edge {rise fall} {
             incr n
             set d [expr {abs($vv - $lv)}]
-            set worst [expr {max($worst, $d)}]
-            if {$d > 1e-6} {
+            if {$d > $worst} {
+                set worst $d
+                set wkey "$rail $edge"
+            }
+            if {$d > $tol} {
                 incr bad
                 if {$first eq "none"} { set first "$rail $edge: Verilog $vv ns, Liberty $lv ns" }
             }
         }
     }
-    foreach p [dict keys $found] {
-        if {$p ni [axle::char::out_rails $name]} { axle::fail "$vfile: delay to unknown pin $p" }
-    }
-    return [list compared $n failed $bad worst_diff_ns [format %.3g $worst] first_failure $first]
+    return [list compared $n failed $bad worst_diff_ns [format %.3g $worst] worst_key $wkey first_failure $first]
 }

@@ -207,25 +207,60 @@ proc axle::stdcell_marker {gds cn width} {
 }
 
 # Gate G7 (the specification, section 11): the committed LEF is byte-equal
-# to the one regenerated from the sources. Report: verdict, both paths,
-# their sizes, and the first line that differs.
+# to the one regenerated from the sources. The old report is deleted first;
+# then each side must be a LEF holding the cell's MACRO (MACRO <cn> ...
+# END <cn>) with its SIZE, equal to the cell's width and height (the
+# specification, section 2), so that two empty or truncated files never
+# pass as equal. A pass rests on: committed_macro and regenerated_macro
+# equal to the cell, committed_size and regenerated_size equal to
+# expected_size, byte_equal yes.
 proc axle::g7 {cn committed regen report} {
+    axle::report_delete $report
     set pairs [list cell $cn committed [file normalize $committed] regenerated [file normalize $regen]]
-    foreach {k f} [list committed $committed regenerated $regen] {
-        if {![file readable $f]} {
-            lappend pairs reason "no $k LEF $f"
-            axle::report $report fail $pairs
-            axle::fail "g7 $cn: no $k LEF $f; report $report"
+    set rc [catch {
+        if {![regexp {^(.+)_([0-9]+)$} $cn -> name drive] || [axle::cellid $name $drive] ne $cn} {
+            axle::fail "cell '$cn' is not a cell and drive of the registry"
         }
+        set w [axle::cell_width $name $drive]
+        set h [axle::spec template cell_height_um]
+        set want [format "%.3f BY %.3f" $w $h]
+        lappend pairs expected_size $want
+        foreach k {committed regenerated} f [list $committed $regen] {
+            if {![file isfile $f] || ![file readable $f]} { axle::fail "no $k LEF $f" }
+            set fh [open $f rb]
+            set text($k) [read $fh]
+            close $fh
+            lappend pairs ${k}_bytes [string length $text($k)]
+            # the MACRO, closed by END <cn>, with one SIZE line
+            set macro none
+            set size none
+            set q [string map {. \\.} $cn]
+            if {[regexp "(?w)^\\s*MACRO\\s+$q\\s*\$(.*?)^\\s*END\\s+$q\\s*\$" $text($k) -> body]} {
+                set macro $cn
+                set sizes [regexp -all -inline -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $body]
+                if {[llength $sizes] == 3 && [string is double -strict [lindex $sizes 1]] \
+                        && [string is double -strict [lindex $sizes 2]]} {
+                    set size [list [lindex $sizes 1] BY [lindex $sizes 2]]
+                }
+            }
+            lappend pairs ${k}_macro $macro ${k}_size $size
+            if {$macro ne $cn} { axle::fail "$k LEF $f has no MACRO $cn ... END $cn" }
+            if {$size eq "none"} { axle::fail "$k LEF $f: MACRO $cn has no SIZE" }
+            if {abs([lindex $size 0] - $w) > 1e-9 || abs([lindex $size 2] - $h) > 1e-9} {
+                axle::fail "$k LEF $f: SIZE $size, the cell is $want"
+            }
+        }
+    } err]
+    if {$rc} {
+        set err [regsub {^axle: } $err {}]
+        lappend pairs byte_equal unknown reason $err
+        axle::report $report fail $pairs
+        axle::fail "G7 $cn: $err; report $report"
     }
-    foreach v {a b} f [list $committed $regen] {
-        set fh [open $f rb]
-        set $v [read $fh]
-        close $fh
-    }
-    lappend pairs committed_bytes [string length $a] regenerated_bytes [string length $b]
+    set a $text(committed)
+    set b $text(regenerated)
     if {$a eq $b} {
-        lappend pairs reason "byte-equal"
+        lappend pairs byte_equal yes reason "byte-equal"
         axle::report $report pass $pairs
         return pass
     }
@@ -233,8 +268,8 @@ proc axle::g7 {cn committed regen report} {
     for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
         if {[lindex $la $i] ne [lindex $lb $i]} break
     }
-    lappend pairs first_difference_line [expr {$i + 1}] \
+    lappend pairs byte_equal no first_difference_line [expr {$i + 1}] \
         committed_line [lindex $la $i] regenerated_line [lindex $lb $i] reason "LEF differs"
     axle::report $report fail $pairs
-    axle::fail "g7 $cn: committed LEF $committed differs from the regenerated one at line [expr {$i + 1}]; report $report"
+    axle::fail "G7 $cn: committed LEF $committed differs from the regenerated one at line [expr {$i + 1}]; report $report"
 }
