@@ -102,11 +102,11 @@ $(R)/G1/%.rpt: $(BUILD)/arrays/%.mag
 	-$(AXLE) drc_magic $* $< $@
 $(R)/G2/%.rpt: $(BUILD)/arrays/%.mag
 	-$(AXLE) drc_klayout $* $(BUILD)/arrays/$*.gds $* $@
-$(R)/G3/%.rpt: $(call STAMP,%)
+$(R)/G3/%.rpt: $(call STAMP,%) $(ROOT)/scripts/netgen_setup.tcl
 	-$(AXLE) lvs $* $(call cdir,$*)/$*.lvs.spice $(call ref,$*) $* $@
-$(R)/G3/taps__%.rpt: $(BUILD)/arrays/taps__%.mag
+$(R)/G3/taps__%.rpt: $(BUILD)/arrays/taps__%.mag $(ROOT)/scripts/netgen_setup.tcl
 	-$(AXLE) lvs_array taps__$* $(BUILD)/arrays $@
-$(R)/G3/$(ABUT).rpt: $(BUILD)/arrays/$(ABUT).mag
+$(R)/G3/$(ABUT).rpt: $(BUILD)/arrays/$(ABUT).mag $(ROOT)/scripts/netgen_setup.tcl
 	-$(AXLE) lvs_array $(ABUT) $(BUILD)/arrays $@
 $(R)/G11/%.rpt: $(call STAMP,%)
 	-$(AXLE) xor_hd $* $(call cdir,$*)/$*.gds $@

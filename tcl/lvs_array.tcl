@@ -19,7 +19,10 @@
 #   substrate, tied by the taps, make them (the taps' 0-ohm ties drop out).
 # A short between neighbours, a pin cut or moved by abutment, a rail that
 # does not run through, or a well that no tap ties fails the comparison.
-# The report is axle::lvs's.
+# The report is axle::lvs's. REPORT (and its netgen folder) is deleted
+# first, before any input is checked; a run that stops before netgen (a
+# missing assembly, row file, LEF or reference schematic, a failed
+# extraction) writes a fail report with its reason and raises the error.
 
 proc axle::lvs_array_items {name dir} {
     if {[regexp {^taps__(.+)$} $name -> cn]} {
@@ -119,7 +122,25 @@ proc axle::lvs_array_reference {name items sigports} {
 }
 
 proc axle::lvs_array {name dir report} {
+    axle::lvs_clear $report
+    if {[catch {axle::lvs_array_prepare $name $dir} res opts]} {
+        set msg [string map {"axle: " ""} [lindex [split $res \n] 0]]
+        axle::gate_report $report [axle::lvs_judge $name "" "" $name "" $msg]
+        return -options $opts $res
+    }
+    lassign $res lay ref
+    return [axle::lvs $name $lay $ref $name $report]
+}
+
+# Flatten, label and extract the assembly NAME of DIR; write its layout
+# netlist NAME.lvs.spice and its reference NAME.ref.spice into DIR and
+# return both paths.
+proc axle::lvs_array_prepare {name dir} {
+    # the kit first: with no kit Magic runs on its built-in technology
+    axle::pdk
     set dir [file normalize $dir]
+    # the netlists of an earlier run are never compared
+    file delete -force [file join $dir $name.lvs.spice] [file join $dir $name.ref.spice]
     set mag [file join $dir $name.mag]
     if {![file readable $mag]} { axle::fail "lvs_array $name: missing file $mag" }
     set items [axle::lvs_array_items $name $dir]
@@ -193,5 +214,5 @@ proc axle::lvs_array {name dir report} {
     file delete -force $tmpd
     set ref [file join $dir $name.ref.spice]
     axle::write_atomic $ref [axle::lvs_array_reference $name $items $sigports]
-    return [axle::lvs $name $lay $ref $name $report]
+    return [list $lay $ref]
 }

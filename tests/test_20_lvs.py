@@ -1,18 +1,26 @@
 """Level 20: gate G3 of the specification, section 11 (netgen LVS with the
-kit's sky130A setup), and faults D6 and D7 of section 12, which LVS alone
-must catch.
+kit's sky130A setup, through the project's setup scripts/netgen_setup.tcl,
+which turns parallel merging off), and faults D6 and D7 of section 12, which
+LVS alone must catch.
 
 Every case runs the real `axle::lvs` (tcl/lvs.tcl) in tclsh, which runs
 netgen. The layout side of the cases is a copy of the committed reference
 schematic cells/dpl_nand2/dpl_nand2_1.ref.spice, changed by the test in
-tmp_path: netgen compares it with the unchanged reference. The property
-tolerance is read from the kit's netgen setup file at run time, and the
-changed widths are whole steps of the specification's manufacturing grid.
-The last tests read the reports `make check` leaves in $AXLE_BUILD/reports/G3/ (default build/reports).
+tmp_path, or a case of tests/cases/lvs/: netgen compares it with the
+unchanged reference. The property tolerance is read from the kit's netgen
+setup file at run time, and the changed widths are whole steps of the
+specification's manufacturing grid. The cases of a parallel pair
+(tests/cases/lvs/pair*.spice) change one of two parallel devices, which the
+kit's setup alone passes within twice its tolerance (it compares their summed
+W). The section cases remove, one at a time, each section that netgen prints
+on a completed comparison from a real netgen output, and judge the rest.
+The last tests read the reports `make check` leaves in $AXLE_BUILD/reports/G3/
+(default build/reports).
 """
 import json
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -67,11 +75,11 @@ def report_dict(path):
     return d
 
 
-def lvs(runner, tmp_path, layout, ref=REF, cell=CELL, name="case"):
+def lvs(runner, tmp_path, layout, ref=REF, cell=CELL, name="case", env=None, tcl=ROOT / "tcl"):
     rpt = tmp_path / f"{name}.rpt"
-    r = subprocess.run(["tclsh", str(runner), str(ROOT / "tcl"), "lvs", name,
+    r = subprocess.run(["tclsh", str(runner), str(tcl), "lvs", name,
                         str(layout), str(ref), cell, str(rpt)],
-                       capture_output=True, text=True)
+                       capture_output=True, text=True, env=env)
     return r, rpt
 
 
@@ -271,15 +279,6 @@ def netgen_output(runner, tmp_path_factory):
     return lay, text
 
 
-def judge(runner, tmp_path, lay, text):
-    tf = tmp_path / "out.txt"
-    tf.write_text(text)
-    rpt = tmp_path / "judge.rpt"
-    r = subprocess.run(["tclsh", str(runner), str(ROOT / "tcl"), "judge", str(lay), str(REF),
-                        CELL, str(tf), str(rpt)], capture_output=True, text=True)
-    return r, report_dict(rpt)
-
-
 def test_judge_real_output_passes(runner, tmp_path, netgen_output):
     lay, text = netgen_output
     r, d = judge(runner, tmp_path, lay, text)
@@ -320,6 +319,12 @@ def test_g3_real_cell_report(cn):
     ref = ROOT / "cells" / cn.rsplit("_", 1)[0] / f"{cn}.ref.spice"
     want = "yes" if ref_elements(ref, cn) else "empty"
     assert d["match"] == want and d["property_errors"] == "0" and d["port_order"] == "same"
+    # every section netgen prints on a completed comparison was read; the
+    # project's setup ran and netgen merged no device
+    n = len(SECTIONS) if want == "yes" else len(SECTIONS) - 2
+    assert d["sections"] == f"{n} of {n}" and d["section_missing"] == "none", rpt.read_text()
+    assert d["merged_devices"] == "0" and d["setup_errors"] == "0", rpt.read_text()
+    assert d["netgen_setup"] == str(ROOT / "scripts" / "netgen_setup.tcl")
 
 
 def ref_elements(path, cn):
@@ -380,3 +385,346 @@ def test_missing_tie_fails(runner, tmp_path, lay, ref):
     r, rpt = lvs(runner, tmp_path, CASES / f"{lay}.spice", ref=CASES / f"{ref}.spice", cell="ties")
     d = report_dict(rpt)
     assert r.returncode != 0 and d["verdict"] == "fail" and d["match"] == "no"
+
+
+# --- parallel devices compared one by one (issue 5, item 5) --------------------
+PAIR = CASES / "pair.spice"
+PAIR_CASES = {
+    # case: (device, model, kind) -- kind: the W is one grid step past the
+    # tolerance ("past", must fail) or the last grid value within it ("inside")
+    "pair_nfet_past_above": ("XA", NFET, "past"),
+    "pair_nfet_inside_above": ("XA", NFET, "inside"),
+    "pair_nfet_past_below": ("XA", NFET, "past"),
+    "pair_nfet_inside_below": ("XA", NFET, "inside"),
+    "pair_pfet_past_above": ("XC", PFET, "past"),
+    "pair_pfet_past_below": ("XC", PFET, "past"),
+}
+
+
+def spice_w(path, dev):
+    m = re.search(rf"^{dev}\s.*\bw=(\S+)", Path(path).read_text(), re.M)
+    assert m, f"{path}: no device {dev} with a W"
+    return float(m.group(1))
+
+
+def twin_first(src, dst, dev):
+    """Write SRC with the changed device DEV moved after its parallel twin
+    (the other order of the pair)."""
+    lines = Path(src).read_text().splitlines()
+    i = next(k for k, l in enumerate(lines) if l.startswith(dev + " "))
+    nodes = lines[i].split()[1:6]
+    j = next(k for k, l in enumerate(lines) if k != i and l.split()[1:6] == nodes)
+    lines[i], lines[j] = lines[j], lines[i]
+    dst.write_text("\n".join(lines) + "\n")
+    return dst
+
+
+@pytest.mark.parametrize("case", sorted(PAIR_CASES))
+def test_pair_case_sits_at_the_tolerance(case):
+    """Each committed pair case is where its name says: one grid step past
+    the kit setup's W tolerance, or the last grid value within it, for the
+    device's model; the twin keeps the reference W; and the summed W of the
+    pair is within the tolerance (what the kit's setup alone compares)."""
+    dev, model, kind = PAIR_CASES[case]
+    tol = tolerance(model, "w")
+    w_ref, w = spice_w(PAIR, dev), spice_w(CASES / f"{case}.spice", dev)
+    side = "above" if w > w_ref else "below"
+    inside, past = edge_widths(w_ref, tol)[side]
+    assert w == (past if kind == "past" else inside), (case, w, inside, past)
+    assert delta(2 * w_ref, w + w_ref) <= tol
+
+
+@pytest.mark.parametrize("order", ["changed_first", "changed_second"])
+@pytest.mark.parametrize("case", sorted(PAIR_CASES))
+def test_one_device_of_a_parallel_pair(runner, tmp_path, case, order):
+    """One of two parallel devices just past the tolerance fails G3 with one
+    property error; just inside it passes; with the changed device written
+    before or after its twin."""
+    dev, model, kind = PAIR_CASES[case]
+    lay = CASES / f"{case}.spice"
+    if order == "changed_second":
+        lay = twin_first(lay, tmp_path / "layout.spice", dev)
+    r, rpt = lvs(runner, tmp_path, lay, ref=PAIR, cell="pair")
+    d = report_dict(rpt)
+    assert d["match"] == "yes" and d["port_order"] == "same" and d["merged_devices"] == "0", rpt.read_text()
+    assert d["sections"] == f"{len(SECTIONS)} of {len(SECTIONS)}", rpt.read_text()
+    if kind == "past":
+        assert r.returncode != 0 and d["verdict"] == "fail", rpt.read_text()
+        assert d["property_errors"] == "1", rpt.read_text()
+    else:
+        assert r.returncode == 0 and d["verdict"] == "pass", rpt.read_text()
+        assert d["property_errors"] == "0"
+
+
+def test_pair_changed_in_opposite_directions_fails(runner, tmp_path):
+    """Both devices of the pair off, one up and one down: the summed W equals
+    the reference's, and each device is past the tolerance."""
+    lay = CASES / "pair_nfet_opposite.spice"
+    assert spice_w(lay, "XA") + spice_w(lay, "XB") == pytest.approx(2 * spice_w(PAIR, "XA"))
+    r, rpt = lvs(runner, tmp_path, lay, ref=PAIR, cell="pair")
+    d = report_dict(rpt)
+    assert r.returncode != 0 and d["verdict"] == "fail" and d["property_errors"] == "2", rpt.read_text()
+
+
+@pytest.mark.parametrize("dev", ["XNFT", "XNFF"])
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_nand2_foot_half_at_tolerance(runner, tmp_path, dev, side):
+    """The foot halves of dpl_nand2_1 (XNFT, XNFF: parallel in the reference
+    schematic): one grid step past the tolerance fails, the last grid value
+    within it passes, on each side and for each half."""
+    w = spice_w(REF, dev)
+    inside, past = edge_widths(w, tolerance(NFET, "w"))[side]
+    lay = change_device(REF, tmp_path / "inside.spice", dev, "w", inside)
+    r, rpt = lvs(runner, tmp_path, lay, name="inside")
+    d = report_dict(rpt)
+    assert r.returncode == 0 and d["verdict"] == "pass", rpt.read_text()
+    lay = change_device(REF, tmp_path / "past.spice", dev, "w", past)
+    r, rpt = lvs(runner, tmp_path, lay, name="past")
+    d = report_dict(rpt)
+    assert r.returncode != 0 and d["verdict"] == "fail" and d["property_errors"] == "1", rpt.read_text()
+
+
+def netgen_kit_alone(tmp_path, lay, ref, cell):
+    """netgen with the kit's setup alone (parallel merging on); its console
+    and comparison output."""
+    log = tmp_path / "kit.out"
+    r = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{ref} {cell}", str(SETUP), str(log)],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=tmp_path)
+    assert log.is_file(), r.stdout + r.stderr
+    return r.stdout + r.stderr + "\n" + log.read_text()
+
+
+def test_kit_setup_alone_merges_the_pair(tmp_path):
+    """Why G3 has its own setup: with the kit's setup alone netgen merges the
+    parallel pair, compares the summed W and finds no property error in the
+    case one grid step past the tolerance."""
+    text = netgen_kit_alone(tmp_path, CASES / "pair_nfet_past_above.spice", PAIR, "pair")
+    assert re.search(r"^Final result:\s*Circuits match uniquely\.", text, re.M), text[-2000:]
+    assert "Property errors were found" not in text and "(2->1)" in text
+
+
+def test_kit_setup_alone_fails_the_gate(runner, tmp_path):
+    """The judge rejects an output of the kit's setup alone: no line of the
+    project's setup, and merged devices in the summary."""
+    text = netgen_kit_alone(tmp_path, CASES / "pair_nfet_past_above.spice", PAIR, "pair")
+    r, d = judge(runner, tmp_path, CASES / "pair_nfet_past_above.spice", text, ref=PAIR, cell="pair")
+    assert r.returncode != 0 and d["verdict"] == "fail"
+    assert int(d["merged_devices"]) > 0 and d["section_setup"] == "missing"
+
+
+def test_setup_names_the_devices(runner, tmp_path):
+    """The report names the setup used and the classes whose merging is off
+    (the specification's template devices, on both circuits)."""
+    lay = tmp_path / "layout.spice"
+    lay.write_text(REF.read_text())
+    r, rpt = lvs(runner, tmp_path, lay)
+    d = report_dict(rpt)
+    assert r.returncode == 0 and d["verdict"] == "pass", rpt.read_text()
+    assert d["netgen_setup"] == str(ROOT / "scripts" / "netgen_setup.tcl")
+    assert d["kit_setup"] == str(SETUP)
+    assert set(d["parallel_merging_off"].split()) == {f"{m}:circuit{c}" for m in (NFET, PFET) for c in (1, 2)}
+    run_setup = (tmp_path / "case.netgen" / "setup.tcl").read_text()
+    assert str(SETUP) in run_setup and "netgen_setup.tcl" in run_setup
+
+
+# --- the sections of netgen's output (issue 5, item 6) ---------------------------
+SECTIONS = ["setup", "contents", "summary", "properties", "pins", "classes", "final"]
+# the lines that make each section, removed one section at a time
+SECTION_LINES = {
+    "setup": [r"^Reading setup file ", r"^axle netgen setup: done"],
+    "contents": [r"^Contents of circuit [12]:"],
+    "summary": [r"^Subcircuit summary:"],
+    "properties": [r"^Netlists match"],
+    "pins": [r"^Subcircuit pins:"],
+    "classes": [r"^Device classes {cell} and {cell} are equivalent"],
+    "final": [r"^Final result:"],
+}
+
+
+def drop_lines(text, section, cell, which=None):
+    pats = SECTION_LINES[section] if which is None else [SECTION_LINES[section][which]]
+    pats = [re.compile(p.format(cell=re.escape(cell))) for p in pats]
+    out = [l for l in text.splitlines() if not any(p.search(l) for p in pats)]
+    assert len(out) < len(text.splitlines()), f"no line of section {section} in the output"
+    return "\n".join(out) + "\n"
+
+
+def judge(runner, tmp_path, lay, text, ref=REF, cell=CELL):
+    tf = tmp_path / "out.txt"
+    tf.write_text(text)
+    rpt = tmp_path / "judge.rpt"
+    r = subprocess.run(["tclsh", str(runner), str(ROOT / "tcl"), "judge", str(lay), str(ref),
+                        cell, str(tf), str(rpt)], capture_output=True, text=True)
+    return r, report_dict(rpt)
+
+
+def real_output(runner, d, lay, ref, cell, name):
+    r, rpt = lvs(runner, d, lay, ref=ref, cell=cell, name=name)
+    work = d / f"{name}.netgen"
+    text = (work / "netgen.stdout").read_text() + "\n" + (work / "comp.out").read_text()
+    return r, report_dict(rpt), text
+
+
+def test_real_output_has_every_section(runner, tmp_path, netgen_output):
+    lay, text = netgen_output
+    r, d = judge(runner, tmp_path, lay, text)
+    assert r.returncode == 0 and d["sections"] == f"{len(SECTIONS)} of {len(SECTIONS)}"
+    assert d["section_missing"] == "none"
+    assert all(d[f"section_{s}"] == "found" for s in SECTIONS)
+
+
+@pytest.mark.parametrize("section,which", [(s, k) for s in SECTIONS for k in range(len(SECTION_LINES[s]))])
+def test_section_removed_fails(runner, tmp_path, netgen_output, section, which):
+    """One section taken out of a real passing output (the rest intact)."""
+    lay, text = netgen_output
+    r, d = judge(runner, tmp_path, lay, drop_lines(text, section, CELL, which))
+    assert r.returncode != 0 and d["verdict"] == "fail", section
+    assert d["section_missing"] == section and d[f"section_{section}"] == "missing"
+    # the property result is the last line of the summary: without the
+    # summary it is not read either
+    gone = 2 if section == "summary" else 1
+    assert d["sections"] == f"{len(SECTIONS) - gone} of {len(SECTIONS)}"
+
+
+def test_width_error_without_its_property_section_fails(runner, tmp_path):
+    """A real output with a W error (one of the parallel pair), its property
+    section taken out: the lines that report the error and the result line
+    of the property comparison."""
+    lay = CASES / "pair_nfet_past_above.spice"
+    r, d, text = real_output(runner, tmp_path, lay, PAIR, "pair", "past")
+    assert d["verdict"] == "fail" and d["property_errors"] == "1"
+    keep = [l for l in text.splitlines()
+            if not re.search(r"property errors|Property errors|^Netlists match|circuit1:|\bvs\. |^ pair$", l)]
+    r, d = judge(runner, tmp_path, lay, "\n".join(keep) + "\n", ref=PAIR, cell="pair")
+    assert r.returncode != 0 and d["verdict"] == "fail"
+    assert d["section_properties"] == "missing"
+
+
+def test_merged_devices_in_the_summary_fail(runner, tmp_path, netgen_output):
+    lay, text = netgen_output
+    bad = re.sub(r"^(sky130_fd_pr__nfet_01v8) \((\d+)\)(\s*\|\S+) \((\d+)\)",
+                 lambda m: f"{m.group(1)} ({m.group(2)}->{int(m.group(2)) - 1}){m.group(3)} ({m.group(4)}->{int(m.group(4)) - 1})",
+                 text, flags=re.M)
+    assert bad != text
+    r, d = judge(runner, tmp_path, lay, bad)
+    assert r.returncode != 0 and d["verdict"] == "fail" and d["merged_devices"] == "2"
+
+
+def test_setup_error_line_fails(runner, tmp_path, netgen_output):
+    lay, text = netgen_output
+    bad = text.replace("axle netgen setup: done",
+                       "Error setup.tcl:4 (ignoring), invalid command name \"frobnicate\"\naxle netgen setup: done")
+    r, d = judge(runner, tmp_path, lay, bad)
+    assert r.returncode != 0 and d["verdict"] == "fail" and d["setup_errors"] == "1"
+
+
+@pytest.fixture(scope="module")
+def nodev_output(runner, tmp_path_factory):
+    """A real netgen output for a cell with no devices (as dpl_fill_1)."""
+    d = tmp_path_factory.mktemp("lvs_nodev")
+    lay = d / "layout.spice"
+    lay.write_text((CASES / "nodev.spice").read_text())
+    r, rep, text = real_output(runner, d, lay, CASES / "nodev.spice", "nodev", "nodev")
+    assert r.returncode == 0, rep
+    return lay, text, rep
+
+
+EMPTY_SECTIONS = [s for s in SECTIONS if s not in ("summary", "properties")]
+
+
+def test_no_device_cell_sections(nodev_output):
+    """netgen prints no summary and no property comparison for a cell with
+    no elements: those are not expected, the other five are required."""
+    lay, text, d = nodev_output
+    assert d["verdict"] == "pass" and d["match"] == "empty"
+    assert d["sections"] == f"{len(EMPTY_SECTIONS)} of {len(EMPTY_SECTIONS)}" and d["section_missing"] == "none"
+    assert d["section_summary"].startswith("not expected") and d["section_properties"].startswith("not expected")
+
+
+@pytest.mark.parametrize("section,which", [(s, k) for s in EMPTY_SECTIONS for k in range(len(SECTION_LINES[s]))])
+def test_no_device_cell_section_removed_fails(runner, tmp_path, nodev_output, section, which):
+    lay, text, _ = nodev_output
+    r, d = judge(runner, tmp_path, lay, drop_lines(text, section, "nodev", which),
+                 ref=CASES / "nodev.spice", cell="nodev")
+    assert r.returncode != 0 and d["verdict"] == "fail", section
+    assert d[f"section_{section}"] == "missing"
+    if section == "final":
+        # without the final result the cell is not known to be empty: the
+        # summary is required again (and missing)
+        assert d["match"] == "unknown" and d["section_missing"] == "summary"
+    else:
+        assert d["section_missing"] == section
+
+
+def test_no_device_output_for_a_cell_with_devices_fails(runner, tmp_path, nodev_output):
+    """The empty cell's output (five sections) judged for a cell whose
+    netlists hold devices: netgen's 'not checked' is no match."""
+    _, text, _ = nodev_output
+    lay = tmp_path / "layout.spice"
+    lay.write_text(REF.read_text())
+    r, d = judge(runner, tmp_path, lay, text.replace("nodev", CELL))
+    assert r.returncode != 0 and d["verdict"] == "fail" and d["match"] == "no"
+
+
+# --- the setup cannot be read ----------------------------------------------------
+
+def test_kit_setup_with_an_error_fails(runner, tmp_path):
+    """A kit setup that stops on an error (a copy of the kit's setup with
+    an unknown command at its end, in a run-time kit folder): netgen goes on
+    without the rest of the setup; G3 fails on the setup."""
+    kit = tmp_path / "pdk" / "sky130A" / "libs.tech" / "netgen"
+    kit.mkdir(parents=True)
+    (kit / "sky130A_setup.tcl").write_text(SETUP.read_text() + "\nfrobnicate_the_setup\n")
+    lay = tmp_path / "layout.spice"
+    lay.write_text(REF.read_text())
+    r, rpt = lvs(runner, tmp_path, lay, env=dict(os.environ, PDK_ROOT=str(tmp_path / "pdk"), AXLE_PDK="sky130A"))
+    d = report_dict(rpt)
+    assert r.returncode != 0 and d["verdict"] == "fail", rpt.read_text()
+    assert int(d["setup_errors"]) >= 1 and d["section_setup"] == "missing"
+
+
+def test_missing_project_setup_fails(runner, tmp_path):
+    """The package without scripts/netgen_setup.tcl beside it."""
+    root = tmp_path / "root"
+    shutil.copytree(ROOT / "tcl", root / "tcl")
+    shutil.copytree(ROOT / "docs" / "spec", root / "docs" / "spec")
+    lay = tmp_path / "layout.spice"
+    lay.write_text(REF.read_text())
+    r, rpt = lvs(runner, tmp_path, lay, tcl=root / "tcl")
+    d = report_dict(rpt)
+    assert r.returncode != 0 and d["verdict"] == "fail"
+    assert "missing project netgen setup" in d["reason"] and d["sections"] == "unknown"
+
+
+# --- the old report goes first (issue 5, item 4) -----------------------------------
+
+def stale(rpt):
+    rpt.write_text("verdict: pass\nmatch: yes\nproperty_errors: 0\nport_order: same\nreason: ok\n")
+    work = rpt.with_suffix(".netgen")
+    work.mkdir(exist_ok=True)
+    (work / "comp.out").write_text("Final result: Circuits match uniquely.\n")
+    return work
+
+
+@pytest.mark.parametrize("how", ["nokit", "no_pdk_root", "missing_layout", "missing_reference"])
+def test_stale_report_gone_after_a_run_that_cannot_start(runner, tmp_path, how):
+    lay = tmp_path / "layout.spice"
+    lay.write_text(REF.read_text())
+    env, ref = None, REF
+    if how == "nokit":
+        env = dict(os.environ, AXLE_PDK="nokit")
+    elif how == "no_pdk_root":
+        env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    elif how == "missing_layout":
+        lay = tmp_path / "nothere.spice"
+    else:
+        ref = tmp_path / "nothere.spice"
+    work = stale(tmp_path / "case.rpt")
+    r, rpt = lvs(runner, tmp_path, lay, ref=ref, env=env)
+    assert r.returncode != 0
+    d = report_dict(rpt)
+    assert d["verdict"] == "fail" and d["match"] == "unknown" and d["sections"] == "unknown", rpt.read_text()
+    assert not work.exists(), "the netgen folder of the earlier run is still there"
+    want = {"nokit": "nokit", "no_pdk_root": "PDK_ROOT", "missing_layout": "missing layout",
+            "missing_reference": "missing reference"}[how]
+    assert want in d["reason"], d["reason"]

@@ -2,7 +2,9 @@
 on dpl_nand2_1 between two taps. The cells are built (layout only) into a
 temporary tree; the assembly passes, and a short or a cut that abutment or a
 neighbour makes, a missing row file, a missing LEF and a garbled reference
-line each fail."""
+line each fail. A report left by an earlier run is gone after a run that
+cannot start (issue 5, item 4): the gate deletes it first and writes a fail
+report naming what is missing."""
 import os
 import re
 import shutil
@@ -71,7 +73,11 @@ def test_assembly_passes(built, tmp_path):
     r = run(env, "lvs_array", "taps__dpl_nand2_1", a, tmp_path / "g3.rpt", check=False)
     v, f = report(tmp_path / "g3.rpt")
     assert r.returncode == 0 and v == "verdict: pass", f
-    assert f["match"] == "yes" and f["port_order"] == "same"
+    assert f["match"] == "yes" and f["port_order"] == "same" and f["property_errors"] == "0"
+    # every section of netgen's output read; the project's setup ran and
+    # netgen merged no device (the foot pair is compared device by device)
+    assert f["sections"] == "7 of 7" and f["section_missing"] == "none", f
+    assert f["merged_devices"] == "0" and f["setup_errors"] == "0", f
     ports = f["layout_ports"].split()
     assert ports[:2] == ["VGND", "VPWR"] and "i1_A_T" in ports and "i1_X_F" in ports
 
@@ -116,3 +122,59 @@ def test_missing_lef_fails(built, tmp_path):
     env2 = dict(env, AXLE_VIEWS=str(tmp_path / "noviews"))
     r = run(env2, "lvs_array", "taps__dpl_nand2_1", a, tmp_path / "g3.rpt", check=False)
     assert r.returncode != 0 and "missing LEF" in r.stderr
+
+
+def stale(rpt):
+    """A passing report and netgen folder of an earlier run."""
+    rpt.write_text("verdict: pass\nmatch: yes\nproperty_errors: 0\nport_order: same\nreason: ok\n")
+    work = rpt.with_suffix(".netgen")
+    work.mkdir(exist_ok=True)
+    (work / "comp.out").write_text("Final result: Circuits match uniquely.\n")
+    return work
+
+
+@pytest.mark.parametrize("how", ["missing_row", "missing_mag", "missing_lef", "garbled_row"])
+def test_stale_report_gone_after_a_run_that_cannot_start(built, tmp_path, how):
+    a, env = copy_arrays(built, tmp_path)
+    name = "taps__dpl_nand2_1"
+    want = "missing"
+    if how == "missing_row":
+        name = "abut__x"
+        shutil.copy(a / "taps__dpl_nand2_1.mag", a / "abut__x.mag")
+        want = "missing row file"
+    elif how == "missing_mag":
+        (a / "taps__dpl_nand2_1.mag").unlink()
+        want = "missing file"
+    elif how == "missing_lef":
+        env = dict(env, AXLE_VIEWS=str(tmp_path / "noviews"))
+        want = "missing LEF"
+    else:
+        name = "abut__x"
+        shutil.copy(a / "taps__dpl_nand2_1.mag", a / "abut__x.mag")
+        (a / "abut__x.row").write_text("dpl_tap_1 N\ndpl_nand2_1 sideways\n")
+        want = "unparsed line"
+    rpt = tmp_path / "g3.rpt"
+    work = stale(rpt)
+    r = run(env, "lvs_array", name, a, rpt, check=False)
+    assert r.returncode != 0
+    assert not work.exists(), "the netgen folder of the earlier run is still there"
+    v, f = report(rpt)
+    assert v == "verdict: fail" and f["match"] == "unknown" and f["sections"] == "unknown", f
+    assert want in f["reason"], f["reason"]
+
+
+@pytest.mark.parametrize("call", ["lvs", "lvs_array"])
+def test_stale_report_gone_with_nokit(built, tmp_path, call):
+    """AXLE_PDK=nokit through bin/axle, as the Makefile calls the gate."""
+    a, env = copy_arrays(built, tmp_path)
+    env = dict(env, AXLE_PDK="nokit")
+    rpt = tmp_path / "g3.rpt"
+    stale(rpt)
+    if call == "lvs":
+        lay = built[0] / "build" / "cells" / "dpl_nand2_1" / "dpl_nand2_1.lvs.spice"
+        ref = ROOT / "cells" / "dpl_nand2" / "dpl_nand2_1.ref.spice"
+        r = run(env, "lvs", "dpl_nand2_1", lay, ref, "dpl_nand2_1", rpt, check=False)
+    else:
+        r = run(env, "lvs_array", "taps__dpl_nand2_1", a, rpt, check=False)
+    assert r.returncode != 0
+    assert not rpt.exists() or report(rpt)[0] == "verdict: fail", rpt.read_text()

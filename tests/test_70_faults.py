@@ -1,7 +1,8 @@
 """Level 70: the planted faults of the specification, section 12, that apply
 to the spine cell dpl_nand2_1 (issue 2, item 9): F2, F3, F4, D1, D2, D3 (the
-inner-node cut), D4, D5, D6 and D7. F1 needs dpl_ao21, which is not built
-(it is listed on docs/unmet.tsv).
+inner-node cut), D4, D5, D6 and D7, and D6p, a second form of D6 on one
+device of a parallel pair (the foot nfet NFT of the pair NFT, NFF). F1 needs
+dpl_ao21, which is not built (it is listed on docs/unmet.tsv).
 
 Each fault is a patch tests/patches/<id>_<what>.patch whose first lines say
 that it is a deliberate test bug and which gate must catch it. For each one
@@ -13,8 +14,8 @@ VIEWS=layout $(BUILD)/reports/<gate>/<subject>.rpt ...`; the Makefile writes
 the regenerated views to $(AXLE_BUILD)/views). The tests then read the gate
 reports $(AXLE_BUILD)/reports/<gate>/<subject>.rpt: the named gate must say
 `verdict: fail`, for the reason the fault plants (the rule, the finding, the
-figure); D6 and D7 must be caught by G3 alone, so G1, G2 and G13 (and G11
-for D6) must pass them, and F4 must pass G3, G1 and G2 (its stub loads X_T
+figure); D6, D6p and D7 must be caught by G3 alone, so G1, G2 and G13 (and
+G11 for D6 and D6p) must pass them, and F4 must pass G3, G1 and G2 (its stub loads X_T
 without joining another net or breaking a rule). The same gates run on the
 unpatched copy (case `base`) must all pass, so that a fault is caught by the
 fault and not by a broken setup.
@@ -61,6 +62,9 @@ MAIN_BUILD = Path(os.environ.get("AXLE_BUILD") or ROOT / "build")
 PDK = Path(os.environ["PDK_ROOT"]) / "sky130A"  # a run without the kit fails
 NETGEN_SETUP = PDK / "libs.tech" / "netgen" / "sky130A_setup.tcl"
 
+# Second forms of a fault of the specification's section 12: id -> the fault.
+VARIANTS = {"D6p": "D6"}
+
 # Faults of the specification's section 12 table that do not apply to the
 # spine cells, with the reason (each is a row of docs/unmet.tsv).
 NOT_HERE = {"F1": "F1 swaps A1 and B1 of dpl_ao21, which is not built"}
@@ -70,7 +74,10 @@ def reports(gate):
     """Report names (gate/subject) of one gate for the spine cell."""
     if gate in ("G1", "G2"):
         return [f"{gate}/{a}" for a in ARRAYS]
-    if gate in ("G8", "G10"):
+    if gate == "G8":
+        # the piece of the cell and the merged library users read
+        return [f"G8/{CELL}__{k}" for k in CORNERS] + [f"G8/axle__{k}" for k in CORNERS]
+    if gate == "G10":
         return [f"{gate}/{CELL}__{k}" for k in CORNERS]
     return [f"{gate}/{CELL}"]
 
@@ -87,10 +94,13 @@ CASES = {
     "D2": dict(views="layout", fail=["G3/" + CELL]),
     "D3": dict(views="layout", fail=["G3/" + CELL]),
     "D4": dict(views="layout", fail=["G7/" + CELL, "pins/" + CELL]),
-    "D5": dict(views="all", fail=[f"G8/{CELL}__{TT}", f"G10/{CELL}__{TT}"],
-               passes=[f"{g}/{CELL}__{k}" for g in ("G8", "G10") for k in CORNERS if k != TT]),
+    "D5": dict(views="all", fail=[f"G8/{CELL}__{TT}", f"G8/axle__{TT}", f"G10/{CELL}__{TT}"],
+               passes=[f"{g}/{CELL}__{k}" for g in ("G8", "G10") for k in CORNERS if k != TT]
+               + [f"G8/axle__{k}" for k in CORNERS if k != TT]),
     "D6": dict(views="layout", fail=["G3/" + CELL],
                passes=reports("G1") + reports("G2") + ["G11/" + CELL, "G13/" + CELL]),
+    "D6p": dict(views="layout", fail=["G3/" + CELL],
+                passes=reports("G1") + reports("G2") + ["G11/" + CELL, "G13/" + CELL]),
     "D7": dict(views="layout", fail=["G3/" + CELL],
                passes=reports("G1") + reports("G2") + ["G13/" + CELL]),
 }
@@ -179,8 +189,12 @@ def run_case(fid, folder, runs):
         if seed_build(Path(base["build"]), copy / "build"):
             res["seeded"] = base["build"]
     targets = [str(copy / "build" / "reports" / f"{r}.rpt") for r in case["fail"] + case["passes"]]
+    # a case that regenerates the Liberty builds the tap and fill too, so
+    # that the merged library of the copy holds every cell (G8 of the merged
+    # files); the layout faults build the spine cell alone
+    cells = [CELL] if case["views"] == "layout" else [CELL] + SPEC["cells"]["physical"]
     cmd = ["make", "-k", "-j2", "--no-print-directory", "-C", str(copy),
-           f"CELLS={CELL}", f"VIEWS={case['views']}"] + targets
+           "CELLS=" + " ".join(cells), f"VIEWS={case['views']}"] + targets
     with open(folder / "make.log", "w") as log:
         r = subprocess.run(cmd, env=make_env(copy), stdout=log, stderr=subprocess.STDOUT,
                            stdin=subprocess.DEVNULL)
@@ -265,9 +279,11 @@ def spec_fault_ids():
 def test_every_fault_of_section_12_has_a_patch():
     ids = spec_fault_ids()
     want = sorted(set(ids) - set(NOT_HERE))
-    have = sorted({p.name.split("_")[0] for p in PATCHES.glob("*.patch")})
+    ids_ = {p.name.split("_")[0] for p in PATCHES.glob("*.patch")}
+    have = sorted({VARIANTS.get(i, i) for i in ids_})
     assert have == want, f"patches {have}, faults of section 12 that apply to the spine cells {want}"
-    assert sorted(FAULTS) == want, f"this file runs {sorted(FAULTS)}, section 12 needs {want}"
+    assert sorted({VARIANTS.get(f, f) for f in FAULTS}) == want, f"this file runs {sorted(FAULTS)}, section 12 needs {want}"
+    assert set(VARIANTS) <= ids_ and set(VARIANTS) <= set(FAULTS), f"variants {sorted(VARIANTS)}: each needs a patch and a case"
     assert set(NOT_HERE) <= set(ids), f"{sorted(NOT_HERE)} is not a fault id of section 12"
 
 
@@ -301,11 +317,14 @@ def test_patch_says_it_is_a_deliberate_test_bug(fid):
             assert target.startswith("b/") and not target.startswith("b/build/"), f"{p.name}: patches {target}"
 
 
-def test_d6_width_is_just_past_the_netgen_tolerance():
-    """D6: the W the patch draws is past the kit's netgen tolerance for the
-    device's model, and the next 0.005 um grid value towards the reference
-    W is within it (read from sky130A_setup.tcl and the reference)."""
-    text = patch_file("D6").read_text()
+@pytest.mark.parametrize("fid", ["D6", "D6p"])
+def test_d6_width_is_just_past_the_netgen_tolerance(fid):
+    """D6, D6p: the W the patch draws is past the kit's netgen tolerance for
+    the device's model, and the next 0.005 um grid value towards the
+    reference W is within it (read from sky130A_setup.tcl and the
+    reference). D6p's device is one of two parallel devices of the
+    reference (same model and nodes)."""
+    text = patch_file(fid).read_text()
     plus = [l for l in text.splitlines() if l.startswith("+") and not l.startswith("+++")]
     m = [re.match(r"^\+\s*device\s+(\w+)\s+([np])\s+([0-9.]+)\s", l) for l in plus]
     m = [x for x in m if x]
@@ -331,6 +350,11 @@ def test_d6_width_is_just_past_the_netgen_tolerance():
     nearer = w_new - grid if w_new > w_ref else w_new + grid
     assert rel > tol, f"D6: W {w_new} vs {w_ref} differs by {rel:.4f}, within netgen's {tol}"
     assert abs(nearer - w_ref) / w_ref <= tol, f"D6: W {w_new} is not the grid value nearest past {tol} (try {nearer})"
+    if fid == "D6p":
+        devs = [l.split() for l in ref.splitlines() if re.match(r"^X\S+\s", l)]
+        mine = next(d for d in devs if d[0] == f"X{name}")
+        twins = [d for d in devs if d[0] != mine[0] and d[1:6] == mine[1:6]]
+        assert twins, f"D6p: X{name} has no parallel device in the reference schematic"
 
 
 # ---- the runs -------------------------------------------------------------------
@@ -386,8 +410,9 @@ def test_connectivity_faults_do_not_match(runs, fid):
     assert kv.get("match") == "no", f"fault {fid}: G3 match is {kv.get('match')}, not 'no':\n{text}"
 
 
-def test_d6_is_a_property_error(runs):
-    verdict, kv, text = read_report(case_result(runs, "D6"), "G3/" + CELL)
+@pytest.mark.parametrize("fid", ["D6", "D6p"])
+def test_d6_is_a_property_error(runs, fid):
+    verdict, kv, text = read_report(case_result(runs, fid), "G3/" + CELL)
     assert kv.get("match") == "yes" and kv.get("port_order") == "same", text
     assert int(kv.get("property_errors", "0")) >= 1, f"D6: no property error in G3:\n{text}"
 
@@ -444,6 +469,12 @@ def test_d5_compare_and_resim_see_the_halved_entry(runs):
     assert kv.get("failed") == "1", f"D5: G8 should find exactly the one halved entry:\n{text[:1500]}"
     ff = kv.get("first_failure", "")
     assert "cell_rise" in ff and f"committed {new}," in ff, f"D5: G8's failure is not the halved entry: {ff}"
+    # the merged library users read holds the same halved entry
+    verdict, kv, text = read_report(res, f"G8/axle__{TT}")
+    assert kv.get("failed") == "1" and kv.get("missing_in_regenerated") == "0", \
+        f"D5: G8 of the merged library should find exactly the one halved entry:\n{text[:1500]}"
+    ff = kv.get("first_failure", "")
+    assert "cell_rise" in ff and f"committed {new}," in ff, f"D5: G8's failure in the merged library is not the halved entry: {ff}"
     verdict, kv, text = read_report(res, f"G10/{CELL}__{TT}")
     assert "error" not in kv, f"D5: the G10 bench did not run: {kv['error']}"
     assert abs(float(kv["table_ns"]) - float(new)) < 1e-6, f"D5: G10 read table entry {kv['table_ns']}, not the halved {new}"

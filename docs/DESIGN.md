@@ -22,12 +22,12 @@ expected report (a missing or garbled one fails the run).
 | gate | subjects | call |
 |---|---|---|
 | G1, G2 | each cell between two `dpl_tap_1` (`taps__<cn>`), and the abutment array of all cells (`abut__<cells>`) | `axle::drc_magic`, `axle::drc_klayout` |
-| G3 | each cell, and each assembly of G1 | `axle::lvs` (Magic extraction against `cells/<cell>/<cn>.ref.spice`); `axle::lvs_array` for an assembly (reference written from the cells' schematics) |
+| G3 | each cell, and each assembly of G1 | `axle::lvs` (Magic extraction against `cells/<cell>/<cn>.ref.spice`, netgen with `scripts/netgen_setup.tcl`: the kit's sky130A setup, then parallel merging off for the template fets, so that each device of a parallel pair is compared on its own); `axle::lvs_array` for an assembly (reference written from the cells' schematics) |
 | G4 | each logic cell at each CI corner | `axle::func` |
 | G5 | tap and fill | `axle::dc_tap`, `axle::dc_fill` |
 | G6 | the committed merged Liberty files | `axle::g6` |
 | G7 | each cell's committed LEF against the regenerated one | `axle::g7` |
-| G8 | each committed Liberty piece against the regenerated one | `axle::liberty_compare` |
+| G8 | each committed Liberty piece and each merged `lib/axle__<corner>.lib` against the regenerated one | `axle::liberty_compare` |
 | G9 | each committed Verilog model against the committed tt Liberty | `axle::g9` |
 | G10 | one arc per logic cell and CI corner, re-simulated | `scripts/resim.py` |
 | G11 | each cell's GDS against every sky130_fd_sc_hd cell | `axle::xor_hd` |
@@ -35,6 +35,7 @@ expected report (a missing or garbled one fails the run).
 | G13 | each cell's generator netlist | `axle::lint` |
 | pins | each cell's committed LEF against its layout (section 2 pin rules) | `axle::pins` |
 | balance | each logic cell (section 8; a miss is listed, not failed) | `axle::balance` |
+| yosys | the merged Liberty files and the Verilog models, read as a synthesis user reads them (`read_liberty -lib`, `read_verilog`, `read_slang`, `hierarchy -check`) | `axle::yosys` |
 
 G1 and G2 run on the assemblies because a lone cell shows the kit's tap
 rules; G3 runs on each cell and on the assemblies (a short or cut made by
@@ -54,6 +55,7 @@ change with the neighbours.
 | char.tcl, liberty.tcl, verilog.tcl | characterization (section 6), Liberty, Verilog model |
 | func.tcl, balance.tcl, dc.tcl | gates G4, G5 and the balance report (sections 7, 8) |
 | lint.tcl | `axle::lint` (section 9) |
+| yosys.tcl | the Yosys gate |
 | tile.tcl | `axle::tile` (section 10) |
 
 Per-cell sources: `cells/<cell>/<cell>.tcl` (definition, device table,
