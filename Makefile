@@ -48,10 +48,14 @@ SRC     := $(wildcard $(ROOT)/tcl/*.tcl $(ROOT)/cells/*/*.tcl $(ROOT)/bench/*.sp
         G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 balance pins yosys
 .DELETE_ON_ERROR:
 
+# the start of the run: the summary takes no report older than this stamp
+START   := $(BUILD)/check.start
+
 check:
-	rm -rf $(R)
+	@mkdir -p $(BUILD) && touch $(START)
+	rm -rf $(R) $(REP_G12) $(basename $(REP_G12)).*.rpt
 	$(MAKE) --no-print-directory -k -j$(NPROC) gates; \
-	$(PYTHON) $(ROOT)/scripts/summary.py $(R) $(EXPECTED)
+	$(PYTHON) $(ROOT)/scripts/summary.py --since $(START) $(R) $(EXPECTED)
 
 gates: G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 balance pins yosys
 
@@ -62,7 +66,7 @@ test:
 	$(PYTHON) -m pytest -q -n $(NPROC) -p no:cacheprovider $(ROOT)/tests || rc=$$?; exit $$rc
 
 summary:
-	$(PYTHON) $(ROOT)/scripts/summary.py $(R) $(EXPECTED)
+	$(PYTHON) $(ROOT)/scripts/summary.py --since $(START) $(R) $(EXPECTED)
 
 # ---- cells ------------------------------------------------------------------
 STAMP = $(BUILD)/stamps/$(1).$(VIEWS)

@@ -43,13 +43,16 @@ spine3: block
 
 OUT = $(BUILD)/blocks/$(B)
 
+# The old reports and figures go first, before the tools and inputs are
+# checked: a run that stops early leaves no report of an earlier run.
 block:
 	@test -n "$(B)" || { echo "flow: B (the block) is not set" >&2; exit 1; }
+	rm -f $(OUT)/$(B).rpt $(OUT)/$(B).*.rpt $(OUT)/$(B).sta.*.txt $(OUT)/$(B).route.txt \
+	  $(OUT)/$(B).*.spef.done
 	@test -n "$(PDK_ROOT)" || { echo "flow: PDK_ROOT is not set" >&2; exit 1; }
 	@for t in tclsh openroad sta magic netgen $(KLAYOUT) $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "flow: missing tool: $$t" >&2; exit 1; }; done
 	mkdir -p $(OUT)
-	rm -f $(OUT)/$(B).rpt $(OUT)/$(B).*.rpt $(OUT)/$(B).sta.*.txt $(OUT)/$(B).route.txt
 	$(RUN) $(OUT)/log/tile.log $(SPECTCL) tile $(B) $(LEF_DIR)
 	$(RUN) $(OUT)/log/sdc.log $(SPECTCL) sdc $(B) $(OUT)/$(B).sdc
 	$(RUN) $(OUT)/log/route.log env AXLE_BLOCK=$(B) AXLE_OUT=$(OUT) \

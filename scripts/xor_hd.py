@@ -116,6 +116,10 @@ def main():
     report = a["report"]
     if not report:
         fail(None, "no --report given")
+    # the old report goes before the inputs are checked: a run that stops
+    # leaves no report of an earlier run
+    if os.path.lexists(report):
+        os.remove(report)
     for k in ("gds", "cell"):
         if not a[k]:
             fail(report, f"no --{k} given")

@@ -87,6 +87,7 @@ proc axle::array_place {cn geom x orient} {
 # Build cell NAME from the item list ITEMS ({cn orient} ...) in one row,
 # save NAME.mag and NAME.gds in DIR.
 proc axle::array_build {name items dir} {
+    axle::pdk
     set dir [file normalize $dir]
     file mkdir $dir
     set geoms [dict create]

@@ -26,7 +26,7 @@
 # A missed target does not fail CI (the specification, section 8): the cell
 # and its NED and NSD go on the unmet list (docs/unmet.tsv, section 14). A
 # report with `error:`, or no report, is a check that could not run and
-# fails CI.
+# fails CI. The old report is deleted before the inputs are checked.
 
 proc axle::balance_figures {energies} {
     if {[llength $energies] == 0} { axle::fail "balance: no cycle energies" }
@@ -75,6 +75,7 @@ proc axle::balance_energies {wavefile seq T vdd supplies} {
 
 proc axle::balance {cn netlist {report ""}} {
     if {$report eq ""} { set report [axle::builddir reports balance $cn.rpt] }
+    file delete -force $report
     set corner [axle::spec balance corner]
     set pairs [list cell $cn corner $corner netlist [file normalize $netlist] \
         ned_max [axle::spec balance ned_max] nsd_max [axle::spec balance nsd_max]]

@@ -8,7 +8,8 @@
 # Reports: build/reports/G5/<cn>.rpt; first line `verdict: pass|fail`, an
 # `error:` line when the bench could not run (missing or garbled netlist,
 # ngspice error), which is a failure. Corner: tt_025C_1v80 (the
-# specification, section 7, gives 1.8 V for the fill).
+# specification, section 7, gives 1.8 V for the fill). Each call deletes the
+# old report before it checks its inputs.
 #
 # What the extracted netlist can show: Magic's extraction writes no well or
 # substrate resistance and no well diode; a tap whose contacts join VPWR to
@@ -57,6 +58,7 @@ proc axle::dc::value {w key} {
 
 proc axle::dc_tap {cn netlist {report ""}} {
     if {$report eq ""} { set report [axle::builddir reports G5 $cn.rpt] }
+    file delete -force $report
     set lim [axle::spec functional tap_max_ohm]
     set vdd [axle::spec corners $axle::dc::corner vdd]
     set ia $axle::dc::iforce
@@ -81,6 +83,7 @@ proc axle::dc_tap {cn netlist {report ""}} {
 
 proc axle::dc_fill {cn netlist {report ""}} {
     if {$report eq ""} { set report [axle::builddir reports G5 $cn.rpt] }
+    file delete -force $report
     set lim [axle::spec functional fill_max_leak_a]
     set vdd [axle::spec corners $axle::dc::corner vdd]
     set pairs [list cell $cn netlist [file normalize $netlist] corner $axle::dc::corner vdd $vdd limit_a $lim \

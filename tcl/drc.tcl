@@ -11,24 +11,40 @@
 # found in the subcell alone, so the tap rules of a lone logic cell would
 # show inside an array whose taps satisfy them (the report's `checked` line
 # names the copy).
+# The style's rule count is read from Magic's own `drc rulestats` (its
+# "Total number of rules" line) and written as `style_rules`; a style that
+# gives no count, or none, fails.
 # G2: the kit's KLayout deck sky130A_mr.drc run in batch with feol, beol and
 # offgrid on (they default to off in the deck) and an absolute report path;
 # the <item> elements of the .lyrdb are counted. A missing or garbled lyrdb
+# fails. The rules run are the lyrdb's categories (KLayout writes one per
+# `output` of the deck that ran, with or without items); the rules expected
+# are the names of the deck's `output` calls in the branches its switches
+# select, read from the deck itself (axle::klayout_deck_rules). The gate
+# passes only when the two lists are the same and non-empty (236 with feol,
+# beol and offgrid on in the kit's deck read on this machine) and no item
+# is found: a run whose deck stopped early, or ran with other switches,
 # fails.
 #
 # Report: `verdict: pass|fail`, `errors: N`, the subject and input lines,
-# then one line per error: `error: <rule text> | <llx lly urx ury um>`.
-# Gate limit: 0 errors (the specification, section 11). No rule is filtered:
-# a lone logic cell shows the kit's tap rules; the gates are run on each
-# cell placed between two dpl_tap_1 and on the abutment array.
-# On fail each proc writes its report, then raises a one-line error.
+# `rules:` the rules that found errors (`none` when none), G1 `style` and
+# `style_rules: N`, G2 `switches`, `rules_run: N` and `rules_expected: N`,
+# `reason`, then one line per error: `error: <rule text> | <llx lly urx ury
+# um>`. Gate limit: 0 errors (the specification, section 11). No rule is
+# filtered: a lone logic cell shows the kit's tap rules; the gates are run
+# on each cell placed between two dpl_tap_1 and on the abutment array.
+# Each proc deletes its old report before it checks its tool and inputs; on
+# fail it writes its report, then raises a one-line error.
 
 proc axle::drc_magic {subject what report} {
+    file delete -force $report
     set f [dict create verdict fail subject $subject tool magic style drc(full) input $what]
     set lines {}
     set err ""
     set before [magic::cellname list allcells]
-    if {[catch {axle::drc_magic_load $what} cell]} {
+    # the kit first: with no kit Magic runs on its built-in technology
+    if {[catch {axle::pdk} e]} { set cell $e; set rc 1 } else { set rc [catch {axle::drc_magic_load $what} cell] }
+    if {$rc} {
         set err [string map {"axle: " ""} $cell]
     }
     set flat ""
@@ -67,6 +83,7 @@ proc axle::drc_magic {subject what report} {
         magic::units default
         if {[catch {
             magic::drc style drc(full)
+            set nrules [axle::magic_rule_count]
             magic::drc on
             magic::select top cell
             magic::drc check
@@ -88,13 +105,16 @@ proc axle::drc_magic {subject what report} {
         set lines [dict get $parsed lines]
         set n [dict get $parsed count]
         dict set f errors $n
-        dict set f rules [dict get $parsed rules]
+        dict set f rules [axle::drc_rule_list [dict get $parsed rules]]
+        dict set f style_rules $nrules
         if {[dict get $parsed unparsed] ne ""} {
             set err "unparsed entry of 'drc listall why': [dict get $parsed unparsed]"
         } elseif {![string is integer -strict $total]} {
             set err "'drc listall count total' gave '$total' (not a count)"
         } elseif {$total > 0 && $n == 0} {
             set err "'drc listall count total' is $total but 'drc listall why' lists no error"
+        } elseif {![string is integer -strict $nrules] || $nrules <= 0} {
+            set err "Magic's 'drc rulestats' gives no rule for style drc(full) (style_rules '$nrules')"
         }
     }
     set f [axle::drc_verdict $f $err]
@@ -112,6 +132,38 @@ proc axle::drc_magic {subject what report} {
         axle::fail "drc_magic $subject: fail ([dict get $f reason]); report $report"
     }
     return pass
+}
+
+# The rule count of the current DRC style: Magic prints it with `drc
+# rulestats` ("Total number of rules specifed in tech file: N"); the print
+# goes through Tcl's puts, which is caught here. Returns N, or the first
+# line printed when it holds no count.
+proc axle::magic_rule_count {} {
+    set ::axle::captured ""
+    rename ::puts ::axle::real_puts
+    proc ::puts {args} {
+        set a $args
+        set nl "\n"
+        if {[lindex $a 0] eq "-nonewline"} { set a [lrange $a 1 end]; set nl "" }
+        if {[llength $a] == 1 || ([llength $a] == 2 && [lindex $a 0] eq "stdout")} {
+            append ::axle::captured [lindex $a end] $nl
+        } else {
+            ::axle::real_puts {*}$args
+        }
+    }
+    set rc [catch {magic::drc rulestats} e]
+    rename ::puts {}
+    rename ::axle::real_puts ::puts
+    if {$rc} { return "drc rulestats failed: [lindex [split $e \n] 0]" }
+    if {[regexp {Total number of rules spec[a-z]* in tech file:\s*([0-9]+)} $::axle::captured -> n]} {
+        return $n
+    }
+    return "no count in: [lindex [split [string trim $::axle::captured] \n] 0]"
+}
+
+# The `rules` field: the rules that found errors, or `none`.
+proc axle::drc_rule_list {rules} {
+    return [expr {[llength $rules] ? $rules : "none"}]
 }
 
 # Load a .mag file (path) or a cell already in memory; returns the cell name.
@@ -251,7 +303,11 @@ proc axle::drc_write {report f lines} {
 
 # --- G2: the kit's KLayout deck ----------------------------------------------
 proc axle::drc_klayout {subject gds top report} {
-    set f [dict create verdict fail subject $subject tool klayout input $gds cell $top]
+    file delete -force $report
+    # the deck's switches: feol, beol and offgrid on (the deck's defaults are off)
+    set switches [dict create feol 1 beol 1 offgrid 1]
+    set f [dict create verdict fail subject $subject tool klayout input $gds cell $top \
+        switches [join [lmap {k v} $switches {string cat $k = $v}] { }]]
     set lines {}
     set err ""
     set deck ""
@@ -266,6 +322,13 @@ proc axle::drc_klayout {subject gds top report} {
     }
     if {$err eq ""} {
         dict set f deck $deck
+        if {[catch {axle::klayout_deck_rules $deck $switches} expected]} {
+            set err "deck $deck: [string map {"axle: " ""} $expected]"
+        } else {
+            dict set f rules_expected [llength $expected]
+        }
+    }
+    if {$err eq ""} {
         set rpt [file normalize $report]
         set lyrdb [file rootname $rpt].lyrdb
         set log [file rootname $rpt].klayout.log
@@ -274,9 +337,11 @@ proc axle::drc_klayout {subject gds top report} {
         # the deck's own variable names: input, top_cell, report, feol, beol,
         # offgrid, thr (threads)
         set thr [axle::nproc]
+        set rd {}
+        dict for {k v} $switches { lappend rd -rd $k=$v }
         if {[catch {
             exec klayout -b -r $deck -rd input=[file normalize $gds] -rd top_cell=$top \
-                -rd report=$lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=$thr \
+                -rd report=$lyrdb {*}$rd -rd thr=$thr \
                 </dev/null >$log 2>@1
         } e]} {
             set err "klayout failed on $gds (cell $top): [lindex [split $e \n] 0]; log $log"
@@ -287,8 +352,19 @@ proc axle::drc_klayout {subject gds top report} {
                 set err [dict get $parsed error]
             } else {
                 dict set f errors [dict get $parsed count]
-                dict set f rules [dict get $parsed rules]
+                dict set f rules [axle::drc_rule_list [dict get $parsed rules]]
+                set run [dict get $parsed categories]
+                dict set f rules_run [llength $run]
                 set lines [dict get $parsed lines]
+                set missing {}
+                foreach c $expected { if {$c ni $run} { lappend missing $c } }
+                set extra {}
+                foreach c $run { if {$c ni $expected} { lappend extra $c } }
+                if {[llength $missing] || [llength $extra]} {
+                    set err "KLayout report $lyrdb holds [llength $run] rule categories, the deck's [llength $expected] for [dict get $f switches]"
+                    if {[llength $missing]} { append err " (missing: [lrange $missing 0 4][expr {[llength $missing] > 5 ? { ...} : {}}])" }
+                    if {[llength $extra]} { append err " (not in the deck: [lrange $extra 0 4][expr {[llength $extra] > 5 ? { ...} : {}}])" }
+                }
             }
         }
         dict set f lyrdb $lyrdb
@@ -301,12 +377,14 @@ proc axle::drc_klayout {subject gds top report} {
     return pass
 }
 
-# Count the <item> elements of a KLayout report database. The file must be a
-# whole report database (<report-database> ... </report-database>, an
-# <items> section, every <item> closed) for the top cell TOP; otherwise the
-# dict's error is set.
+# Count the <item> elements of a KLayout report database and list its rule
+# categories (the names of the <category> elements of its <categories>
+# section, which KLayout writes for every `output` of the deck that ran).
+# The file must be a whole report database (<report-database> ...
+# </report-database>, a <categories> and an <items> section, every <item>
+# closed) for the top cell TOP; otherwise the dict's error is set.
 proc axle::lyrdb_parse {path top} {
-    set r [dict create count 0 lines {} rules {} error ""]
+    set r [dict create count 0 lines {} rules {} categories {} error ""]
     if {![file readable $path]} {
         dict set r error "missing KLayout report $path"
         return $r
@@ -325,6 +403,18 @@ proc axle::lyrdb_parse {path top} {
         dict set r error "KLayout report $path is not for cell $top"
         return $r
     }
+    if {[regexp {<categories\s*/>} $t]} {
+        set cats ""
+    } elseif {![regexp {<categories>(.*)</categories>\s*<cells} $t -> cats]} {
+        dict set r error "garbled KLayout report $path: no <categories> section"
+        return $r
+    }
+    set categories {}
+    foreach {- name} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $cats] {
+        set name [string trim $name {'" }]
+        if {$name ni $categories} { lappend categories $name }
+    }
+    dict set r categories $categories
     if {[regexp {<items\s*/>} $t]} {
         set items ""
     } elseif {![regexp {<items>(.*)</items>} $t -> items]} {
@@ -358,6 +448,95 @@ proc axle::lyrdb_parse {path top} {
     dict set r lines $lines
     dict set r rules $rules
     return $r
+}
+
+# The rule names the kit's KLayout deck DECK writes with SWITCHES (a dict of
+# the deck's variables: feol, beol, offgrid, seal, floating_met,
+# sram_exclude): the first argument of every `.output(...)` call in the
+# branches the switches select. The deck is read as Ruby text, one line at a
+# time: `if`/`unless`/`elsif`/`else`/`end` on a line of their own, and
+# blocks opened by `do`, `def`, `class`, `module`, `begin`, `case`, `while`,
+# `until`. A condition is evaluated when it is one of the deck's flags
+# (FEOL, BEOL, OFFGRID, SEAL, FLOATING_MET, SRAM_EXCLUDE, set from the
+# switches as the deck sets them) or `backend_flow = AL` (the truth of the
+# deck's constant); an `output` under any other condition, or blocks that
+# do not close, fail the read (the count would not be the deck's).
+proc axle::klayout_deck_rules {deck switches} {
+    set t [axle::read_file $deck]
+    set on [dict create]
+    foreach {flag var} {FEOL feol BEOL beol OFFGRID offgrid SEAL seal FLOATING_MET floating_met} {
+        set v [expr {[dict exists $switches $var] ? [dict get $switches $var] : ""}]
+        dict set on $flag [expr {$v in {1 true}}]
+    }
+    set v [expr {[dict exists $switches sram_exclude] ? [dict get $switches sram_exclude] : ""}]
+    dict set on SRAM_EXCLUDE [expr {$v ni {0 false}}]
+    set consts [dict create]
+    foreach {- k val} [regexp -all -inline -line {^(AL|CU)\s*=\s*(true|false)\M} $t] {
+        dict set consts $k [expr {$val eq "true"}]
+    }
+    if {[regexp -line {^backend_flow\s*=\s*(AL|CU)\s*$} $t -> bf] && [dict exists $consts $bf]} {
+        dict set on "backend_flow = AL" [dict get $consts $bf]
+    }
+    # stack of {active-before condition}; active is 1, 0 or unknown
+    set stack {}
+    set active 1
+    set rules {}
+    set n 0
+    foreach line [split $t \n] {
+        incr n
+        set code [string trim $line]
+        if {[string match "#*" $code]} continue
+        if {[regexp {^(if|unless)\s+(.*)$} $code -> kw cond]} {
+            regsub {\s+#[^"']*$} $cond {} cond
+            set cond [string trim $cond]
+            if {[dict exists $on $cond]} {
+                set c [dict get $on $cond]
+                if {$kw eq "unless"} { set c [expr {!$c}] }
+            } else {
+                set c unknown
+            }
+            lappend stack [list $active $c]
+            set active [axle::deck_and $active $c]
+            continue
+        }
+        if {[regexp {^elsif\y} $code]} {
+            if {![llength $stack]} { axle::fail "line $n: elsif without if" }
+            set pa [lindex $stack end 0]
+            lset stack end [list $pa unknown]
+            set active [axle::deck_and $pa unknown]
+            continue
+        }
+        if {[regexp {^else\y} $code]} {
+            if {![llength $stack]} { axle::fail "line $n: else without if" }
+            lassign [lindex $stack end] pa c
+            set nc [expr {$c eq "unknown" ? "unknown" : !$c}]
+            lset stack end [list $pa $nc]
+            set active [axle::deck_and $pa $nc]
+            continue
+        }
+        if {[regexp {^end\y} $code]} {
+            if {![llength $stack]} { axle::fail "line $n: end without a block" }
+            set active [lindex $stack end 0]
+            set stack [lrange $stack 0 end-1]
+            continue
+        }
+        foreach {- name} [regexp -all -inline {\.output\(\s*["']([^"']+)["']} $code] {
+            if {$active eq "unknown"} { axle::fail "line $n: output '$name' under a condition that is not one of the deck's switches" }
+            if {$active && $name ni $rules} { lappend rules $name }
+        }
+        if {[regexp {^(def|class|module|begin|case|while|until)\y} $code] \
+                || [regexp {\ydo\s*(\|[^|]*\|)?\s*$} $code]} {
+            lappend stack [list $active 1]
+        }
+    }
+    if {[llength $stack]} { axle::fail "[llength $stack] blocks not closed at the end" }
+    if {![llength $rules]} { axle::fail "no output rule for the switches $switches" }
+    return $rules
+}
+proc axle::deck_and {a b} {
+    if {$a eq "0" || $b eq "0"} { return 0 }
+    if {$a eq "unknown" || $b eq "unknown"} { return unknown }
+    return 1
 }
 
 # Processor count (RULES: parallelism from nproc, never a fixed count).

@@ -28,7 +28,9 @@
 # losing rail in an evaluate window), max_losing_v (greatest losing-rail
 # level over a whole evaluate), first_failure. A bench that cannot run
 # (missing or garbled netlist or waveform, ngspice error or warning of an
-# ignored line, unknown cell or corner) writes `error:` and fails.
+# ignored line, unknown cell or corner) writes `error:` and fails. The old
+# report is deleted before the inputs are checked (scripts/summary.py
+# re-judges the fields above).
 
 namespace eval axle::seq {}
 
@@ -164,6 +166,8 @@ proc axle::seq::run {name drive corner netlist T tag} {
 
 proc axle::func {cn corner netlist {report ""}} {
     if {$report eq ""} { set report [axle::builddir reports G4 ${cn}__$corner.rpt] }
+    # the old report goes first: a run that stops before its report leaves none
+    file delete -force $report
     set pairs [list cell $cn corner $corner netlist [file normalize $netlist]]
     if {[catch {
         lassign [axle::split_cn $cn] name drive

@@ -16,17 +16,22 @@
 # Nothing in this file needs Magic; it runs in plain tclsh.
 #
 # Report: line 1 `verdict: pass` or `verdict: fail`, line 2 `findings: N`,
-# then N lines `severity rule subject: sentence`, rules in the order below,
-# subjects in dictionary order. Severities: `error` (fails the verdict and
+# line 3 `errors: E` (the findings of severity error), then `cell`, `cdl`,
+# `pex`, `rules_run` (the rules below, all run on every call),
+# `charge_share_max` (spec.json lint.charge_share_max), `devices` (of the
+# CDL), `reason` (`ok`, or the count and first error), then N lines
+# `severity rule subject: sentence`, rules in the order below, subjects in
+# dictionary order. Severities: `error` (fails the verdict and
 # the call) and `info` (the worst charge-share ratio of a dynamic node that is
 # within the limit, as the memorandum's Feedback-Glitch-Flag reports nodes it
 # computed to be safe, Appendix E.12). The call returns the report path; with
 # any error finding it writes the report, then fails with one line naming the
 # cell, the report and the first error (bin/axle exits non-zero).
 #
-# A check that cannot run fails with a one-line error naming the cell and the
-# file, and writes no report (an earlier report is left as it was, the
-# specification, section 1): a missing CDL or extraction, a CDL line that is
+# The old report is deleted first (a gate leaves no report of an earlier
+# run). A check that cannot run fails with a one-line error naming the cell
+# and the file, and writes a report `verdict: fail` with `findings: unknown`
+# and that error as its reason: a missing CDL or extraction, a CDL line that is
 # not a comment, `.subckt CN ports`, `.ends`, `.end` or a device line with
 # exactly d g s b model w= l= (W and L plain numbers in um or with a `u`
 # suffix), a duplicate device or port, no `.subckt CN`, an extraction C line
@@ -147,15 +152,27 @@ proc axle::lint {cn args} {
     set cdlf [dict get $opts -cdl]
     set pexf [dict get $opts -pex]
     set rptf [dict get $opts -report]
-    if {![file isfile $cdlf] || ![file readable $cdlf]} {
-        axle::fail "lint $cn: missing CDL file $cdlf"
+    # the old report goes before the inputs are read
+    file delete -force $rptf
+    set head [list cell $cn cdl [file normalize $cdlf] pex [file normalize $pexf] \
+        rules_run $::axle::critique::rule_order charge_share_max [axle::spec lint charge_share_max]]
+    if {[catch {
+        if {![file isfile $cdlf] || ![file readable $cdlf]} {
+            axle::fail "lint $cn: missing CDL file $cdlf"
+        }
+        if {![file isfile $pexf] || ![file readable $pexf]} {
+            axle::fail "lint $cn: missing extraction file $pexf"
+        }
+        set net [axle::critique::read_cdl $cn $cdlf]
+        set caps [axle::critique::read_pex $cn $pexf]
+        set findings [axle::critique::run $cn $cdlf $pexf $net $caps]
+    } err]} {
+        set out "verdict: fail\nfindings: unknown\nerrors: unknown\n"
+        foreach {k v} $head { append out "$k: $v\n" }
+        append out "reason: [string map {"axle: " "" \n " "} $err]\n"
+        axle::write_atomic $rptf $out
+        return -code error -errorcode {AXLE} $err
     }
-    if {![file isfile $pexf] || ![file readable $pexf]} {
-        axle::fail "lint $cn: missing extraction file $pexf"
-    }
-    set net [axle::critique::read_cdl $cn $cdlf]
-    set caps [axle::critique::read_pex $cn $pexf]
-    set findings [axle::critique::run $cn $cdlf $pexf $net $caps]
 
     set nerr 0
     set first ""
@@ -169,7 +186,10 @@ proc axle::lint {cn args} {
         }
     }
     set verdict [expr {$nerr ? "fail" : "pass"}]
-    set out "verdict: $verdict\nfindings: [llength $lines]\n"
+    set out "verdict: $verdict\nfindings: [llength $lines]\nerrors: $nerr\n"
+    foreach {k v} $head { append out "$k: $v\n" }
+    append out "devices: [dict size [dict get $net devs]]\n"
+    append out "reason: [expr {$nerr ? "$nerr error finding[expr {$nerr == 1 ? {} : {s}}] (first: $first)" : {ok}}]\n"
     foreach l $lines { append out $l\n }
     axle::write_atomic $rptf $out
     if {$nerr} {

@@ -43,8 +43,9 @@
 # Report REPORT (default place build/reports/pins/CN.rpt, given by the
 # caller): `verdict: pass|fail`, one `key: value` line per term, then one
 # line per pin `pin NAME: pass|fail <why>`. A missing or garbled input, a
-# tool that does not run or an answer that cannot be parsed fails. On fail
-# the report is written, then a one-line error is raised.
+# tool that does not run or an answer that cannot be parsed fails. The old
+# report is deleted before the inputs are read; on fail the report is
+# written, then a one-line error is raised.
 
 namespace eval axle::pinchk {
     # LEF layer name -> GDS drawing layer (Magic's sky130A GDS output; the
@@ -61,6 +62,7 @@ namespace eval axle::pinchk {
 }
 
 proc axle::pins {cn lef layout report} {
+    file delete -force $report
     set f [dict create verdict fail cell $cn lef $lef layout $layout]
     set pinlines {}
     set why {}

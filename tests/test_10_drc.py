@@ -9,7 +9,13 @@ Magic) and axle::drc_klayout (KLayout in batch). Assemblies of two
 subcells (pair.tcl, axle_case_join and axle_case_context) check that a gate
 judges an array as a whole: shapes at the rule and one grid step closer
 across the joint of two abutted subcells, and a subcell error (m1.1) that the
-parent's own shape mends. Inputs that are missing or garbled must fail. The last tests read the reports `make check` leaves in
+parent's own shape mends. Inputs that are missing or garbled must fail.
+G2's rule count: the deck's own list of `output` rules for feol, beol and
+offgrid on (axle::klayout_deck_rules) equals the categories of a real run;
+a run-time copy of the deck with one rule Ruby skips, or one the list
+cannot see, fails the gate; an unreadable deck fails. Each gate deletes a
+pass left at its report's place before it checks its input. The last tests
+read the reports `make check` leaves in
 $AXLE_BUILD/reports/G1/ and G2/ (AXLE_BUILD defaults to build/) for the real
 cells, each placed between two dpl_tap_1 and in the abutment array, and the
 abutment array's row ($AXLE_BUILD/arrays/).
@@ -320,6 +326,12 @@ def test_real_cells_report(gate, subject):
     assert rpt.is_file(), f"missing report {rpt} (make check runs {gate} on {subject})"
     d = report_dict(rpt)
     assert d["verdict"] == "pass" and d["errors"] == "0", rpt.read_text()[:3000]
+    assert d["rules"] == "none"
+    if gate == "G1":
+        assert d["style"] == "drc(full)" and int(d["style_rules"]) > 0, rpt.read_text()[:3000]
+    else:
+        assert d["switches"] == "feol=1 beol=1 offgrid=1"
+        assert int(d["rules_run"]) == int(d["rules_expected"]) > 200, rpt.read_text()[:3000]
 
 
 def test_abutment_row_has_every_pair():
@@ -335,3 +347,132 @@ def test_abutment_row_has_every_pair():
         for b in REAL:
             assert ((a, "N"), (b, "N")) in pairs, (a, b)
         assert ((a, "N"), (a, "MY")) in pairs and ((a, "MY"), (a, "N")) in pairs, a
+
+
+# --- G2: the deck's rule count (rules run against the deck's own list) --------
+DECK = PDK / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+DECK_RULES = HEAD + r"""
+if {[catch {axle::klayout_deck_rules [lindex $argv 0] [lindex $argv 1]} r]} { puts "ERROR $r"; exit 0 }
+puts "RULES [llength $r]"
+puts "NAMES $r"
+"""
+
+
+def deck_rules(tmp_path, deck, switches="feol 1 beol 1 offgrid 1"):
+    r = tclsh(DECK_RULES, tmp_path, "deck_rules", deck, switches)
+    assert r.returncode == 0, r.stderr
+    m = re.search(r"^NAMES (.*)$", r.stdout, re.M)
+    e = re.search(r"^ERROR (.*)$", r.stdout, re.M)
+    return (m.group(1).split() if m else None), (e.group(1) if e else "")
+
+
+def lyrdb_categories(path):
+    t = Path(path).read_text()
+    cats = t.split("<categories>", 1)[1].rsplit("</categories>", 1)[0]
+    return re.findall(r"<category>\s*<name>([^<]*)</name>", cats)
+
+
+def test_g2_deck_rules_equal_the_run_categories(tmp_path, klayout_results):
+    """The deck's own list for feol, beol and offgrid on is the set of
+    categories KLayout wrote in the run (over 200), and the report carries
+    both counts."""
+    names, err = deck_rules(tmp_path, DECK)
+    assert err == "" and len(names) > 200
+    _, rpt = klayout_results["m1_at_rule"]
+    d = report_dict(rpt)
+    cats = lyrdb_categories(d["lyrdb"])
+    assert sorted(names) == sorted(cats)
+    assert d["rules_run"] == d["rules_expected"] == str(len(names)), rpt.read_text()
+    assert d["switches"] == "feol=1 beol=1 offgrid=1" and d["rules"] == "none"
+
+
+def test_g2_deck_rules_follow_the_switches(tmp_path):
+    every, _ = deck_rules(tmp_path, DECK)
+    no_beol, err = deck_rules(tmp_path, DECK, "feol 1 beol 0 offgrid 1")
+    assert err == "" and set(no_beol) < set(every)
+    assert "m1.2" in every and "m1.2" not in no_beol
+    assert "poly.2" in no_beol
+
+
+@pytest.mark.parametrize("garble", ["unknown_condition", "unclosed", "missing", "no_switch"])
+def test_g2_deck_rules_unreadable_deck_fails(tmp_path, garble):
+    text = DECK.read_text()
+    deck = tmp_path / "deck.drc"
+    if garble == "unknown_condition":
+        text = text.replace('if OFFGRID\n', 'if OFFGRID\nif $nosuch_switch\n'
+                            'm1.width(0.1).output("x.99", "x.99")\nend\n', 1)
+    elif garble == "unclosed":
+        text = text.replace("end #OFFGRID", "", 1)
+    if garble != "missing":
+        deck.write_text(text)
+    names, err = deck_rules(tmp_path, deck, "" if garble == "no_switch" else "feol 1 beol 1 offgrid 1")
+    assert names is None and err, (garble, err)
+
+
+def fake_kit(tmp_path, text):
+    """A PDK_ROOT whose sky130A holds only a run-time copy of the kit's deck
+    (edited), for the gate's call."""
+    d = tmp_path / "kit" / "sky130A" / "libs.tech" / "klayout" / "drc"
+    d.mkdir(parents=True)
+    (d / "sky130A_mr.drc").write_text(text)
+    return tmp_path / "kit"
+
+
+@pytest.mark.parametrize("edit", ["one_rule_skipped", "one_rule_unlisted"])
+def test_g2_rules_run_differ_from_the_deck_fails(tmp_path, drawn, edit):
+    """A run whose categories are not the deck's list fails: one output that
+    the deck lists but Ruby skips (a modifier `if false`), or one that the
+    deck's list cannot see (a name in a variable)."""
+    text = DECK.read_text()
+    anchor = 'if OFFGRID\n'
+    if edit == "one_rule_skipped":
+        add = 'm1.width(0.01).output("x.skipped", "x.skipped : not run") if false\n'
+    else:
+        add = 'axle_name = "x.unlisted"\nm1.width(0.01).output(axle_name, "x.unlisted : run")\n'
+    assert anchor in text
+    kit = fake_kit(tmp_path, text.replace(anchor, anchor + add, 1))
+    rpt = tmp_path / "g2.rpt"
+    script = tmp_path / "kl.tcl"
+    script.write_text(KL)
+    r = subprocess.run(["tclsh", str(script), "m1_at_rule", str(drawn / "m1_at_rule.gds"), "m1_at_rule", str(rpt)],
+                       capture_output=True, text=True, timeout=600, env=dict(os.environ, PDK_ROOT=str(kit)))
+    d = report_dict(rpt)
+    assert r.returncode != 0 and d["verdict"] == "fail", rpt.read_text()
+    assert d["errors"] == "0" and d["rules_run"] != d["rules_expected"], rpt.read_text()
+    assert ("x.skipped" if edit == "one_rule_skipped" else "x.unlisted") in d["reason"], d["reason"]
+
+
+def test_g2_garbled_lyrdb_categories_fail(tmp_path, klayout_results):
+    _, rpt = klayout_results["m1_below"]
+    text = Path(report_dict(rpt)["lyrdb"]).read_text()
+    text = re.sub(r"<categories>.*?</categories>\s*(?=<cells>)", "", text, count=1, flags=re.S)
+    _, err = lyrdb_parse(tmp_path, text, "m1_below")
+    assert "categories" in err
+
+
+@pytest.mark.parametrize("gate", ["G1", "G2"])
+def test_old_report_deleted_first(tmp_path, gate):
+    """A pass left by an earlier run at the report's place is gone: the
+    call on a missing input leaves its own fail."""
+    rpt = tmp_path / "old.rpt"
+    rpt.write_text("verdict: pass\nerrors: 0\n")
+    if gate == "G1":
+        body = HEAD + f"puts \"RESULT [catch {{axle::drc_magic x {tmp_path / 'nothere.mag'} {rpt}}} e]\"\nexit 0\n"
+        r = magic(body, tmp_path, "old")
+        assert "RESULT 1" in r.stdout, r.stdout[-2000:]
+    else:
+        r = tclsh(KL, tmp_path, "old", "x", tmp_path / "nothere.gds", "x", rpt)
+        assert r.returncode != 0
+    d = report_dict(rpt)
+    assert d["verdict"] == "fail" and d["errors"] == "unknown", rpt.read_text()
+
+
+def test_g1_report_carries_the_style_rule_count(magic_results):
+    """`style_rules` is Magic's own count for drc(full); `rules` names the
+    rules that found errors, `none` on a pass."""
+    _, rpt = magic_results["m1_at_rule"]
+    d = report_dict(rpt)
+    assert d["style"] == "drc(full)" and int(d["style_rules"]) > 0 and d["rules"] == "none", rpt.read_text()
+    _, rpt = magic_results["m1_below"]
+    d = report_dict(rpt)
+    assert "met1.2" in d["rules"] and d["style_rules"] != "", rpt.read_text()

@@ -420,3 +420,15 @@ def test_tap_tied_pin_off_the_rail_fails(runner, tmp_path, tap):
     r, d = pins(runner, tmp_path, lef, tap, cn="dpl_tap_1")
     assert r.returncode != 0 and d["verdict"] == "fail"
     assert d["pin"]["VPWR"][0] == "fail", d["pin"]
+
+
+def test_old_report_deleted_first(runner, tmp_path):
+    """A pass left by an earlier run at the report's place is gone after a
+    call on a missing LEF."""
+    rpt = tmp_path / "old.rpt"
+    rpt.write_text("verdict: pass\npin_set: same\nfailing_pins: none\n")
+    r = subprocess.run(["tclsh", str(runner), str(ROOT / "tcl"), CN, str(tmp_path / "nothere.lef"),
+                        str(LEF), str(rpt)], capture_output=True, text=True, timeout=600)
+    assert r.returncode != 0
+    t = rpt.read_text()
+    assert t.startswith("verdict: fail\n") and "pin_set" not in t and "missing LEF" in t, t

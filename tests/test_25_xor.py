@@ -142,3 +142,17 @@ def test_g11_real_cell_report(cn):
     d = report_dict(rpt)
     assert d["verdict"] == "pass", rpt.read_text()
     assert d["empty_xors"] == "0" and int(d["comparisons"]) > 0
+
+
+def test_script_deletes_old_report_first(tmp_path):
+    """scripts/xor_hd.py run alone on a missing GDS: the pass an earlier run
+    left at the report's place is gone, and the new report fails."""
+    assert PY, "PYTHON_EXE is not set (the KLayout Python the gate runs on)"
+    rpt = tmp_path / "old.rpt"
+    rpt.write_text("verdict: pass\nempty_xors: 0\n")
+    r = subprocess.run([PY, str(ROOT / "scripts" / "xor_hd.py"), "--gds", str(tmp_path / "nothere.gds"),
+                        "--cell", "x", "--report", str(rpt), "--kit", str(KIT)],
+                       capture_output=True, text=True, timeout=600)
+    assert r.returncode != 0
+    t = rpt.read_text()
+    assert t.startswith("verdict: fail\n") and "empty_xors" not in t, t

@@ -431,3 +431,21 @@ def test_g5_fill_leak_through_vpb_counts(env, tmp_path):
     r = indep.run_tcl("puts [axle::dc_fill dpl_fill_1 {%s} {%s/v.rpt}]" % (p, tmp_path), env=env)
     assert r.stdout.split() == ["fail"]
     assert float(indep.read_report(str(tmp_path / "v.rpt"))["leak_a"]) == pytest.approx(1.01 * lim, rel=1e-3)
+
+
+def test_old_reports_deleted_first(env, tmp_path):
+    """Every gate deletes its old report before it checks its inputs: a pass
+    left at the report's place by an earlier run is gone after a call on a
+    missing netlist (G4, and G5 for the tap and the fill)."""
+    calls = {"g4": "axle::func dpl_nand2_1 %s" % TT, "tap": "axle::dc_tap dpl_tap_1",
+             "fill": "axle::dc_fill dpl_fill_1"}
+    script = ""
+    for k, call in calls.items():
+        rpt = tmp_path / ("%s.rpt" % k)
+        rpt.write_text("verdict: pass\nphases: 35\nphases_failed: 0\n")
+        script += "puts [%s {%s} {%s}]\n" % (call, tmp_path / "none.spice", rpt)
+    r = indep.run_tcl(script, env=env)
+    assert r.stdout.split() == ["fail"] * len(calls), r.stdout + r.stderr
+    for k in calls:
+        rp = indep.read_report(str(tmp_path / ("%s.rpt" % k)))
+        assert rp["verdict"] == "fail" and "missing netlist" in rp["error"] and "phases" not in rp, (k, rp)

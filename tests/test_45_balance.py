@@ -278,3 +278,14 @@ def test_balance_real_against_independent_bench(real):
     assert float(rp["emax_fj"]) == pytest.approx(max(rv), rel=0.002)
     assert float(rp["emin_fj"]) == pytest.approx(min(rv), rel=0.002)
     assert float(rp["mean_fj"]) == pytest.approx(statistics.mean(rv), rel=0.002)
+
+
+def test_old_report_deleted_first(env, tmp_path):
+    """A pass left by an earlier run at the report's place is gone after a
+    call on a missing netlist."""
+    rpt = tmp_path / "old.rpt"
+    rpt.write_text("verdict: pass\ntarget: met\nned: 0.0\nnsd: 0.0\n")
+    r = indep.run_tcl("puts [axle::balance dpl_nand2_1 {%s} {%s}]" % (tmp_path / "none", rpt), env=env)
+    assert r.stdout.split() == ["fail"]
+    rp = indep.read_report(str(rpt))
+    assert rp["verdict"] == "fail" and "missing netlist" in rp["error"] and "target" not in rp, rp

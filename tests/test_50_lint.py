@@ -61,15 +61,40 @@ def lint(runner, tmp_path, cn, cdl, pex, report=None):
     return r, report
 
 
-def parse_report(path):
-    """verdict, list of (severity, rule, subject, sentence); checks the form."""
+HEAD_KEYS = ["cell", "cdl", "pex", "rules_run", "charge_share_max", "devices"]
+RULES_RUN = "device-size single-connection gate-only node-match no-precharge charge-share"
+
+
+def report_head(path):
+    """The `key: value` lines of a report before its findings (to `reason:`)."""
     lines = Path(path).read_text().splitlines()
-    assert len(lines) >= 2, lines
+    i = next(i for i, l in enumerate(lines) if l.startswith("reason: "))
+    return dict(l.split(": ", 1) for l in lines[:i + 1]), lines[i + 1:]
+
+
+def assert_cannot_run(rpt, why):
+    """A check that could not run: the report fails, its counts unknown, its
+    reason the one-line error."""
+    t = Path(rpt).read_text()
+    assert t.startswith("verdict: fail\nfindings: unknown\nerrors: unknown\n"), t
+    assert why in report_head(rpt)[0]["reason"], t
+
+
+def parse_report(path):
+    """verdict, list of (severity, rule, subject, sentence); checks the form:
+    verdict, findings, errors, the head fields, reason, then the findings."""
+    lines = Path(path).read_text().splitlines()
+    assert len(lines) >= 3, lines
     m = re.fullmatch(r"verdict: (pass|fail)", lines[0])
     assert m, lines[0]
     n = re.fullmatch(r"findings: (\d+)", lines[1])
     assert n, lines[1]
-    body = lines[2:]
+    e = re.fullmatch(r"errors: (\d+)", lines[2])
+    assert e, lines[2]
+    head, body = report_head(path)
+    assert [k for k in head if k not in ("verdict", "findings", "errors", "reason")] == HEAD_KEYS, head
+    assert head["rules_run"] == RULES_RUN
+    assert float(head["charge_share_max"]) == SPEC["lint"]["charge_share_max"]
     assert len(body) == int(n.group(1)), lines
     found = []
     for l in body:
@@ -77,6 +102,8 @@ def parse_report(path):
         assert fm, l
         found.append(fm.groups())
     errors = [f for f in found if f[0] == "error"]
+    assert len(errors) == int(e.group(1)), lines
+    assert (head["reason"] == "ok") == (not errors), head
     assert (m.group(1) == "fail") == bool(errors), lines
     return m.group(1), found
 
@@ -173,7 +200,9 @@ def test_cell_without_devices_passes(runner, tmp_path, cell):
     pex.write_text(f".subckt {cn} VGND VNB VPB VPWR\nC0 VPWR VGND 0.5f\n.ends\n")
     r, rpt = lint(runner, tmp_path, cn, cdl, pex)
     assert r.returncode == 0, r.stderr
-    assert Path(rpt).read_text() == "verdict: pass\nfindings: 0\n"
+    verdict, found = parse_report(rpt)
+    assert verdict == "pass" and found == []
+    assert report_head(rpt)[0]["devices"] == "0"
 
 
 # --- F2: one rail's precharge pfet removed ------------------------------------
@@ -395,7 +424,7 @@ def test_missing_cdl(runner, tmp_path):
     r, rpt = lint(runner, tmp_path, "dpl_nand2_1", cdl, NAND_PEX)
     assert r.returncode == 1
     assert r.stderr == f"axle: lint dpl_nand2_1: missing CDL file {cdl}\n"
-    assert not rpt.exists()
+    assert_cannot_run(rpt, "missing CDL file")
 
 
 def test_missing_extraction(runner, tmp_path):
@@ -403,7 +432,7 @@ def test_missing_extraction(runner, tmp_path):
     r, rpt = lint(runner, tmp_path, "dpl_nand2_1", NAND, pex)
     assert r.returncode == 1
     assert r.stderr == f"axle: lint dpl_nand2_1: missing extraction file {pex}\n"
-    assert not rpt.exists()
+    assert_cannot_run(rpt, "missing extraction file")
 
 
 GOOD_N3 = "XN3 QT QF NT VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15"
@@ -429,8 +458,11 @@ def test_garbled_device_line(runner, tmp_path, bad):
     assert r.returncode == 1
     assert r.stderr == (f"axle: lint dpl_nand2_1: {cdl} line {ln}: "
                         f"unparsed device line '{bad}'\n")
-    # an earlier report is left as it was (the specification, section 1)
-    assert rpt.read_text() == "verdict: pass\nfindings: 0\n"
+    # the earlier report is gone (every gate deletes its old report first):
+    # the report says the check could not run
+    lines = rpt.read_text().splitlines()
+    assert lines[:3] == ["verdict: fail", "findings: unknown", "errors: unknown"], lines
+    assert f"reason: lint dpl_nand2_1: {cdl} line {ln}: unparsed device line" in rpt.read_text()
 
 
 def test_unknown_cdl_line(runner, tmp_path):
@@ -483,7 +515,8 @@ def test_source_other_than_short_fails(runner, tmp_path, bad):
     pex.write_text(src.replace("V0 VPB VPWR 0.0", bad))
     ln = src.splitlines().index("V0 VPB VPWR 0.0") + 1
     r, rpt = lint(runner, tmp_path, "dpl_tap_1", TAP, pex)
-    assert r.returncode == 1 and not rpt.exists()
+    assert r.returncode == 1
+    assert_cannot_run(rpt, f"line {ln}: unparsed line")
     assert r.stderr == (f"axle: lint dpl_tap_1: {pex} line {ln}: unparsed line '{bad}' "
                         "(only a 0 V short 'Vname n1 n2 0' is read)\n")
 
@@ -559,6 +592,20 @@ def test_cli_missing_cdl(tmp_path):
     assert r.stderr.splitlines() == [
         "axle: lint dpl_nand2_1: missing CDL file "
         f"{build}/cells/dpl_nand2_1/dpl_nand2_1.cdl"]
+
+
+def test_cli_missing_cdl_deletes_old_report(tmp_path):
+    """A gate deletes its old report before it reads its inputs: a pass left
+    by an earlier run becomes a fail naming the missing file."""
+    build = tmp_path / "build"
+    rpt = build / "reports" / "G13" / "dpl_nand2_1.rpt"
+    rpt.parent.mkdir(parents=True)
+    rpt.write_text("verdict: pass\nfindings: 0\nerrors: 0\n")
+    r = axle_cli(build, "lint", "dpl_nand2_1")
+    assert r.returncode != 0
+    t = rpt.read_text()
+    assert t.startswith("verdict: fail\nfindings: unknown\nerrors: unknown\n"), t
+    assert "missing CDL file" in report_head(rpt)[0]["reason"], t
 
 
 # --- the gate on the real cells: reports left by `make check` ---------------

@@ -516,6 +516,24 @@ def test_block_built_and_passes():
         assert report(OUT / n)["verdict"] == "pass", n
 
 
+def test_flow_deletes_old_reports_before_it_checks_tools(tmp_path):
+    """The review's case: G12 judged a report left by an earlier run when a
+    tool was missing. The flow deletes the block's reports (and the RCX
+    step's done-marks) before it checks its tools: a missing tool leaves no
+    report, and the summary fails the block as missing."""
+    out = tmp_path / "build" / "blocks" / "spine3"
+    out.mkdir(parents=True)
+    old = ["spine3.rpt", "spine3.route.rpt", "spine3.lvs.rpt", "spine3.drc_magic.rpt",
+           "spine3.drc_klayout.rpt"] + [f"spine3.timing.{c}.rpt" for c in CI]
+    for n in old:
+        (out / n).write_text("verdict: pass\nreason: ok\n")
+    (out / "spine3.nom.spef.done").write_text("")
+    r = run(["make", "--no-print-directory", "-C", ROOT / "flow", "spine3", f"BUILD={tmp_path / 'build'}",
+             "KLAYOUT=nokit_klayout_missing"])
+    assert r.returncode != 0 and "flow: missing tool: nokit_klayout_missing" in r.stderr, r.stderr
+    assert not list(out.glob("*.rpt")) and not list(out.glob("*.spef.done")), sorted(os.listdir(out))
+
+
 def test_block_used_spec_sdc_and_rc(tmp_path):
     """The SDC the flow used equals one written now from spec.json; each
     corner was timed with its Liberty, its RC corner's SPEF and rule file."""
