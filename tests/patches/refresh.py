@@ -215,6 +215,25 @@ sky130_fd_pr__pfet_01v8 the tolerance {{w 0.01}} {{l 0.01}} (1 %): 0.42 um x 1.0
 Must be caught by: G3 alone (netgen property error on W); G1, G2, G11 and G13
 pass.
 """),
+    "D6p": ("parallel_width", lambda: fixed("D6p", [
+        (LAYOUT, "    device NFT n $wn top $g2 $ynt\n", "    device NFT n 0.65 top $g2 $ynt\n")]), """\
+DELIBERATE TEST BUG: planted fault D6p (fault D6 of the specification, section 12, on one device of a parallel pair). Never apply to the product.
+Fault: one device of a parallel pair with its W just past the LVS setup's
+tolerance. The clocked foot of dpl_nand2 is two nfets in parallel, NFT and
+NFF (both M CLK VGND VNB, W = 0.64 um in the device table and the reference
+schematic). In the layout recipe NFT is drawn with W = 0.65 um; NFF keeps
+0.64 um. The kit's netgen setup
+($PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl) gives
+sky130_fd_pr__nfet_01v8 the tolerance {{w 0.01}} {{l 0.01}} (1 %): 0.64 um x 1.01
+= 0.6464 um, and 0.65 um is the nearest value of the 0.005 um grid past it
+(+1.56 %; 0.645 um, +0.78 %, is within it). The diffusion of NFT keeps its top
+edge; its bottom edge moves down 0.01 um. With parallel merging on (the kit's
+setup alone) netgen compares the summed W, 1.29 um against 1.28 um (+0.78 %),
+within the tolerance; the project's setup (scripts/netgen_setup.tcl) turns the
+merging off, so the W of each device is compared alone.
+Must be caught by: G3 alone (netgen property error on W); G1, G2, G11 and G13
+pass.
+"""),
     "D7": ("ports_swapped", lambda: fixed("D7", [
         (REF, ".subckt dpl_nand2_1 A_T A_F B_T B_F CLK", ".subckt dpl_nand2_1 A_F A_T B_T B_F CLK")]), """\
 DELIBERATE TEST BUG: planted fault D7 of the specification, section 12. Never apply to the product.

@@ -69,7 +69,12 @@ schematic written from the circuit).
   for LVS).
 - `build/reports/<gate>/<subject>.rpt`: one report per gate and subject;
   first line `verdict: pass` or `verdict: fail`, then one `key: value` line
-  per figure. A missing or unparsable report is a failure.
+  per figure. Each gate deletes its old report before it checks its tools
+  and inputs. `scripts/summary.py` judges each expected report again from
+  the fields its verdict rests on (one row per gate in its table `GATES`):
+  a missing, garbled or stale report (older than `build/check.start`,
+  written when `make check` starts), a missing field, or a field that
+  contradicts a `pass` fails the run.
 - `build/arrays/`: cells between two taps, abutment arrays.
 - `build/blocks/<block>/`: the routed block.
 
