@@ -24,7 +24,7 @@ Cost: the layout faults build the layout only (layout, extraction, LEF:
 seconds). Characterization is needed by the base case (G8, G10) and D5 (G8,
 G10). The base copy starts from the cell build of the main tree
 ($AXLE_BUILD or build/: the stamps, cells and regenerated views of
-dpl_nand2_1 and dpl_tap_1) when it is there, and make rebuilds whatever is
+dpl_nand2_1, dpl_tap_1 and dpl_fill_1) when it is there, and make rebuilds whatever is
 out of date against the copied sources (the copy keeps their times); D5
 changes only committed Liberty files, so it starts from the base copy's
 build. F4 simulates the balance bench on its own extraction.
@@ -57,7 +57,18 @@ CELL = "dpl_nand2_1"
 TAP = next(c for c in SPEC["cells"]["physical"] if c.startswith("dpl_tap_"))
 CORNERS = SPEC["ci_corners"]
 TT = SPEC["balance"]["corner"]
-ARRAYS = [f"taps__{CELL}", f"abut__{CELL}"]
+# the cells each case builds: the layout faults the spine cell alone; a case
+# that regenerates the Liberty the tap and fill too, so that the merged
+# library of the copy holds every cell (G8 of the merged files)
+LAYOUT_CELLS = [CELL]
+ALL_CELLS = [CELL] + SPEC["cells"]["physical"]
+
+
+def arrays(cells):
+    """The assemblies of G1/G2 for a make run on CELLS (the Makefile's ABUT)."""
+    return [f"taps__{CELL}", "abut__" + "__".join(cells)]
+
+
 MAIN_BUILD = Path(os.environ.get("AXLE_BUILD") or ROOT / "build")
 PDK = Path(os.environ["PDK_ROOT"]) / "sky130A"  # a run without the kit fails
 NETGEN_SETUP = PDK / "libs.tech" / "netgen" / "sky130A_setup.tcl"
@@ -70,10 +81,10 @@ VARIANTS = {"D6p": "D6"}
 NOT_HERE = {"F1": "F1 swaps A1 and B1 of dpl_ao21, which is not built"}
 
 
-def reports(gate):
+def reports(gate, cells=LAYOUT_CELLS):
     """Report names (gate/subject) of one gate for the spine cell."""
     if gate in ("G1", "G2"):
-        return [f"{gate}/{a}" for a in ARRAYS]
+        return [f"{gate}/{a}" for a in arrays(cells)]
     if gate == "G8":
         # the piece of the cell and the merged library users read
         return [f"G8/{CELL}__{k}" for k in CORNERS] + [f"G8/axle__{k}" for k in CORNERS]
@@ -104,7 +115,7 @@ CASES = {
     "D7": dict(views="layout", fail=["G3/" + CELL],
                passes=reports("G1") + reports("G2") + ["G13/" + CELL]),
 }
-CASES["base"]["passes"] = [r for g in CASES["base"]["gates"] for r in reports(g)]
+CASES["base"]["passes"] = [r for g in CASES["base"]["gates"] for r in reports(g, ALL_CELLS)]
 for _c in CASES.values():
     _c.setdefault("fail", [])
     _c.setdefault("passes", [])
@@ -142,13 +153,13 @@ def seed_build(src, dst):
     """Copy the cell build of src (stamps, cells, regenerated views of the
     spine cell and the tap) into dst, keeping the times; False if src has
     no complete build."""
-    need = [src / "stamps" / f"{c}.all" for c in (CELL, TAP)] + [src / "stamps" / "views"]
-    need += [src / "cells" / c for c in (CELL, TAP)]
+    need = [src / "stamps" / f"{c}.all" for c in ALL_CELLS] + [src / "stamps" / "views"]
+    need += [src / "cells" / c for c in ALL_CELLS]
     need += [src / "views" / "lib" / "pieces" / f"{CELL}__{k}.lib" for k in CORNERS]
     if not all(p.exists() for p in need):
         return False
     (dst / "stamps").mkdir(parents=True, exist_ok=True)
-    for c in (CELL, TAP):
+    for c in ALL_CELLS:
         shutil.copy2(src / "stamps" / f"{c}.all", dst / "stamps")
         shutil.copytree(src / "cells" / c, dst / "cells" / c, symlinks=True)
     shutil.copy2(src / "stamps" / "views", dst / "stamps")
@@ -189,10 +200,7 @@ def run_case(fid, folder, runs):
         if seed_build(Path(base["build"]), copy / "build"):
             res["seeded"] = base["build"]
     targets = [str(copy / "build" / "reports" / f"{r}.rpt") for r in case["fail"] + case["passes"]]
-    # a case that regenerates the Liberty builds the tap and fill too, so
-    # that the merged library of the copy holds every cell (G8 of the merged
-    # files); the layout faults build the spine cell alone
-    cells = [CELL] if case["views"] == "layout" else [CELL] + SPEC["cells"]["physical"]
+    cells = LAYOUT_CELLS if case["views"] == "layout" else ALL_CELLS
     cmd = ["make", "-k", "-j2", "--no-print-directory", "-C", str(copy),
            "CELLS=" + " ".join(cells), f"VIEWS={case['views']}"] + targets
     with open(folder / "make.log", "w") as log:
