@@ -105,26 +105,26 @@ library ("axle__tt_025C_1v80") {
     }
     cell ("dpl_nand2_1") {
         area : 30.0288000000;
-        cell_leakage_power : 0.6610748376;
+        cell_leakage_power : 0.6610757325;
         leakage_power () {
             when : "!A_T&A_F&!B_T&B_F&CLK";
-            value : 0.5664553254;
+            value : 0.5664552959;
         }
         leakage_power () {
             when : "!A_T&A_F&B_T&!B_F&CLK";
-            value : 0.5664554501;
+            value : 0.5664568903;
         }
         leakage_power () {
             when : "A_T&!A_F&!B_T&B_F&CLK";
-            value : 0.5664551410;
+            value : 0.5664552526;
         }
         leakage_power () {
             when : "A_T&!A_F&B_T&!B_F&CLK";
-            value : 0.5664551593;
+            value : 0.5664577899;
         }
         leakage_power () {
             when : "!A_T&!A_F&!B_T&!B_F&!CLK";
-            value : 1.0395531123;
+            value : 1.0395534338;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -148,7 +148,7 @@ library ("axle__tt_025C_1v80") {
         }
         pin ("A_T") {
             direction : "input";
-            capacitance : 0.0006772611;
+            capacitance : 0.0007391701;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -156,13 +156,13 @@ library ("axle__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("scalar") {
-                    values ("-0.0329589844");
+                    values ("-0.0214843750");
                 }
             }
         }
         pin ("A_F") {
             direction : "input";
-            capacitance : 0.0006772591;
+            capacitance : 0.0007590818;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -170,13 +170,13 @@ library ("axle__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("scalar") {
-                    values ("-0.0329589844");
+                    values ("-0.0214843750");
                 }
             }
         }
         pin ("B_T") {
             direction : "input";
-            capacitance : 0.0005882621;
+            capacitance : 0.0007361210;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -184,13 +184,13 @@ library ("axle__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("scalar") {
-                    values ("-0.0308837891");
+                    values ("-0.0214843750");
                 }
             }
         }
         pin ("B_F") {
             direction : "input";
-            capacitance : 0.0006751821;
+            capacitance : 0.0007416376;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -198,14 +198,14 @@ library ("axle__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("scalar") {
-                    values ("-0.0267333984");
+                    values ("-0.0214843750");
                 }
             }
         }
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0055529443;
+            capacitance : 0.0053677784;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -221,20 +221,20 @@ library ("axle__tt_025C_1v80") {
                 rise_power ("axle_pwr_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0128896558, 0.0146851265, 0.0202816772, 0.0367302756, 0.0855921278", \
-                        "0.0127619331, 0.0145561491, 0.0201478350, 0.0365888326, 0.0854569940", \
-                        "0.0125765283, 0.0143606624, 0.0199278314, 0.0363289940, 0.0852013445", \
-                        "0.0126792223, 0.0144467766, 0.0199757825, 0.0363185584, 0.0851740549", \
-                        "0.0139246045, 0.0156510563, 0.0210933712, 0.0373106805, 0.0860837480");
+                    values ("0.0127563578, 0.0145500673, 0.0201427684, 0.0365712108, 0.0853781234", \
+                        "0.0124422191, 0.0142413514, 0.0198427579, 0.0362784139, 0.0851004155", \
+                        "0.0139912561, 0.0157795406, 0.0213489311, 0.0377386364, 0.0865428953", \
+                        "0.0134716335, 0.0152299288, 0.0207367954, 0.0370375802, 0.0855378279", \
+                        "0.0144014097, 0.0161087300, 0.0215112254, 0.0376659764, 0.0863740796");
                 }
                 fall_power ("axle_pwr_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0311281639, 0.0293119399, 0.0238755469, 0.0079248655, -0.0404078638", \
-                        "0.0301111331, 0.0282964482, 0.0228623800, 0.0069189008, -0.0414100360", \
-                        "0.0287574729, 0.0269433129, 0.0215064095, 0.0055559139, -0.0427653287", \
-                        "0.0286461257, 0.0267769926, 0.0212548362, 0.0052085443, -0.0431086928", \
-                        "0.0299298241, 0.0278813814, 0.0220938657, 0.0058196011, -0.0426160653");
+                    values ("0.0324163954, 0.0306067855, 0.0251869568, 0.0092624557, -0.0390567074", \
+                        "0.0318339421, 0.0300199683, 0.0245883565, 0.0086551448, -0.0396654157", \
+                        "0.0285102185, 0.0266958673, 0.0212580314, 0.0053081518, -0.0429807182", \
+                        "0.0282047841, 0.0263376003, 0.0208100642, 0.0047590953, -0.0432579241", \
+                        "0.0295163652, 0.0274648459, 0.0216720767, 0.0053922298, -0.0430443934");
                 }
             }
             timing () {
@@ -243,20 +243,20 @@ library ("axle__tt_025C_1v80") {
                 cell_rise ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.1451855003, 0.1564556279, 0.1845891674, 0.2505016218, 0.4214672745", \
-                        "0.1569782530, 0.1682316547, 0.1963234996, 0.2622203118, 0.4332353224", \
-                        "0.1812803724, 0.1926612424, 0.2208587994, 0.2868108258, 0.4579510207", \
-                        "0.2080318932, 0.2199717046, 0.2494628254, 0.3175265800, 0.4909787516", \
-                        "0.2144815570, 0.2281655064, 0.2611975931, 0.3338805453, 0.5100088525");
+                    values ("0.1330392238, 0.1442810628, 0.1723942259, 0.2382371693, 0.4090377594", \
+                        "0.1437345724, 0.1549629335, 0.1830370957, 0.2488637446, 0.4197264366", \
+                        "0.1617495770, 0.1732849343, 0.2018292083, 0.2679378443, 0.4389555639", \
+                        "0.1780770365, 0.1903451242, 0.2204365191, 0.2890593574, 0.4626243789", \
+                        "0.1793244826, 0.1938771577, 0.2286790588, 0.3032243536, 0.4801739206");
                 }
                 rise_transition ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0355456901, 0.0455521358, 0.0736652945, 0.1512197616, 0.3870694055", \
-                        "0.0353757289, 0.0455449710, 0.0736024216, 0.1512368751, 0.3871046376", \
-                        "0.0362983848, 0.0462471052, 0.0741095005, 0.1515967747, 0.3872546958", \
-                        "0.0387100869, 0.0490710727, 0.0776508543, 0.1555445100, 0.3901352060", \
-                        "0.0459333141, 0.0571946071, 0.0869070967, 0.1637611049, 0.3938732302");
+                    values ("0.0351075596, 0.0452700657, 0.0734097061, 0.1510830234, 0.3870360461", \
+                        "0.0353348160, 0.0453159340, 0.0734794207, 0.1511612387, 0.3870795085", \
+                        "0.0365802416, 0.0467955240, 0.0747366991, 0.1518592433, 0.3872678455", \
+                        "0.0400505949, 0.0504274029, 0.0792112964, 0.1566565170, 0.3906805200", \
+                        "0.0495885244, 0.0614017927, 0.0914654727, 0.1671593685, 0.3951468455");
                 }
             }
             timing () {
@@ -265,20 +265,20 @@ library ("axle__tt_025C_1v80") {
                 cell_fall ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.2319317066, 0.2422557999, 0.2658715024, 0.3135189379, 0.4208711021", \
-                        "0.2414833096, 0.2518072521, 0.2754208027, 0.3230968690, 0.4304622304", \
-                        "0.2960563962, 0.3063884596, 0.3300026981, 0.3776729601, 0.4850668558", \
-                        "0.4610500742, 0.4717795733, 0.4960630344, 0.5442585225, 0.6520015121", \
-                        "0.7146300008, 0.7283959612, 0.7589203964, 0.8158670883, 0.9309943083");
+                    values ("0.2154418853, 0.2257747333, 0.2494111996, 0.2970936704, 0.4044518030", \
+                        "0.2311290122, 0.2414649131, 0.2650974063, 0.3128017984, 0.4201638471", \
+                        "0.2931952255, 0.3035336875, 0.3271193298, 0.3748077635, 0.4822026883", \
+                        "0.4589134618, 0.4696761211, 0.4939911321, 0.5422437288, 0.6500004723", \
+                        "0.7105942138, 0.7244328785, 0.7550373771, 0.8121012332, 0.9273490643");
                 }
                 fall_transition ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0335729345, 0.0398885505, 0.0557839226, 0.0952166207, 0.2115737313", \
-                        "0.0335311773, 0.0399300091, 0.0557798560, 0.0952130715, 0.2115723197", \
-                        "0.0335852804, 0.0398148900, 0.0558252762, 0.0951986801, 0.2115603909", \
-                        "0.0364688742, 0.0427333280, 0.0581901329, 0.0965973052, 0.2120489437", \
-                        "0.0531219905, 0.0601181531, 0.0764441148, 0.1134584530, 0.2227066008");
+                    values ("0.0335878278, 0.0398740001, 0.0557860416, 0.0952028592, 0.2115726343", \
+                        "0.0335887523, 0.0398203187, 0.0558181827, 0.0951625341, 0.2115498410", \
+                        "0.0334511130, 0.0399901437, 0.0558705889, 0.0952032449, 0.2115653150", \
+                        "0.0366007836, 0.0428609339, 0.0583695902, 0.0966602370, 0.2120725274", \
+                        "0.0533534771, 0.0603692647, 0.0767734168, 0.1137008177, 0.2228612387");
                 }
             }
         }
@@ -293,20 +293,20 @@ library ("axle__tt_025C_1v80") {
                 rise_power ("axle_pwr_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0124266007, 0.0142420210, 0.0198790006, 0.0363561653, 0.0851965863", \
-                        "0.0122932213, 0.0141068672, 0.0197369583, 0.0362058225, 0.0850566804", \
-                        "0.0121049642, 0.0139014782, 0.0194998884, 0.0359260915, 0.0847951163", \
-                        "0.0122769339, 0.0140506329, 0.0195894432, 0.0359397942, 0.0847961250", \
-                        "0.0137016085, 0.0154276678, 0.0208671620, 0.0370780943, 0.0858446276");
+                    values ("0.0124254975, 0.0142369264, 0.0198638624, 0.0363136718, 0.0851064880", \
+                        "0.0120951115, 0.0139110261, 0.0195439867, 0.0360002332, 0.0848123331", \
+                        "0.0137245690, 0.0155143683, 0.0211100712, 0.0375200751, 0.0863318157", \
+                        "0.0133725518, 0.0151364827, 0.0206527892, 0.0369644451, 0.0854976248", \
+                        "0.0142483653, 0.0159596254, 0.0213681375, 0.0375302588, 0.0862451271");
                 }
                 fall_power ("axle_pwr_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0319228221, 0.0301118133, 0.0246795729, 0.0087305353, -0.0396042769", \
-                        "0.0308570211, 0.0290473711, 0.0236176552, 0.0076757409, -0.0406552307", \
-                        "0.0293997447, 0.0275904763, 0.0221584827, 0.0062125589, -0.0421098231", \
-                        "0.0292661315, 0.0273998237, 0.0218880611, 0.0058488641, -0.0424641382", \
-                        "0.0305522596, 0.0285161031, 0.0227440055, 0.0064812373, -0.0419447951");
+                    values ("0.0330057255, 0.0312015697, 0.0257869787, 0.0098656422, -0.0384550341", \
+                        "0.0324191715, 0.0306102278, 0.0251833750, 0.0092530442, -0.0390697229", \
+                        "0.0291434189, 0.0273340212, 0.0219008745, 0.0059552578, -0.0423366725", \
+                        "0.0287839267, 0.0269195889, 0.0214017387, 0.0053576498, -0.0426776285", \
+                        "0.0301179527, 0.0280784914, 0.0223009299, 0.0060322850, -0.0423948237");
                 }
             }
             timing () {
@@ -315,20 +315,20 @@ library ("axle__tt_025C_1v80") {
                 cell_rise ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.1440837607, 0.1552496000, 0.1832241965, 0.2488745313, 0.4195578497", \
-                        "0.1557857541, 0.1669259770, 0.1948593205, 0.2604938241, 0.4312298979", \
-                        "0.1797868042, 0.1910684205, 0.2191352007, 0.2848491227, 0.4557142247", \
-                        "0.2063290421, 0.2181851714, 0.2475453905, 0.3153893829, 0.4885542191", \
-                        "0.2125146487, 0.2261150712, 0.2590909011, 0.3315986475, 0.5074353211");
+                    values ("0.1317636864, 0.1429040084, 0.1708638551, 0.2364428633, 0.4069609918", \
+                        "0.1424229421, 0.1535570150, 0.1814862776, 0.2470517372, 0.4176252258", \
+                        "0.1607139521, 0.1721460736, 0.2005609637, 0.2664320054, 0.4371776258", \
+                        "0.1770943073, 0.1892731539, 0.2192214936, 0.2876066063, 0.4608874816", \
+                        "0.1775860171, 0.1920903861, 0.2268518141, 0.3012371334, 0.4778939937");
                 }
                 rise_transition ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0356176064, 0.0457125353, 0.0736987630, 0.1511190252, 0.3871058012", \
-                        "0.0356668065, 0.0455838646, 0.0736505915, 0.1511651891, 0.3871560210", \
-                        "0.0365651585, 0.0463314721, 0.0742626656, 0.1515585071, 0.3873050842", \
-                        "0.0390474873, 0.0491457865, 0.0777605563, 0.1555262080, 0.3901947960", \
-                        "0.0469979617, 0.0579885351, 0.0872462922, 0.1638182290, 0.3939006217");
+                    values ("0.0354757873, 0.0453364332, 0.0735252073, 0.1510410510, 0.3870832516", \
+                        "0.0354191306, 0.0455194618, 0.0735440931, 0.1510693155, 0.3871144135", \
+                        "0.0368070660, 0.0469659250, 0.0748192670, 0.1518116402, 0.3873178829", \
+                        "0.0403659315, 0.0506139921, 0.0793282247, 0.1566347505, 0.3907172906", \
+                        "0.0502435550, 0.0619789664, 0.0919315271, 0.1672679174, 0.3951643718");
                 }
             }
             timing () {
@@ -337,20 +337,20 @@ library ("axle__tt_025C_1v80") {
                 cell_fall ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.2380555329, 0.2482659175, 0.2716946334, 0.3191413108, 0.4262511774", \
-                        "0.2470213990, 0.2572278964, 0.2806667400, 0.3281265648, 0.4352495177", \
-                        "0.3002464200, 0.3104535951, 0.3338859764, 0.3813456992, 0.4884970846", \
-                        "0.4655589234, 0.4761426212, 0.5001606945, 0.5480700991, 0.6555616762", \
-                        "0.7223572852, 0.7359187669, 0.7660431983, 0.8225000328, 0.9372128698");
+                    values ("0.2208117192, 0.2310267871, 0.2544835277, 0.3019595772, 0.4090780614", \
+                        "0.2341057016, 0.2443132959, 0.2677291828, 0.3152350882, 0.4223605181", \
+                        "0.2960045824, 0.3062160291, 0.3296533231, 0.3771221687, 0.4842820116", \
+                        "0.4628214736, 0.4734475877, 0.4975078068, 0.5454946440, 0.6530131583", \
+                        "0.7178446709, 0.7314251150, 0.7616633732, 0.8182922296, 0.9331235415");
                 }
                 fall_transition ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0336666772, 0.0399807920, 0.0557760964, 0.0951053629, 0.2114291268", \
-                        "0.0336539067, 0.0400056080, 0.0557961231, 0.0950924905, 0.2114220510", \
-                        "0.0336513164, 0.0399230598, 0.0557339464, 0.0951135542, 0.2114287834", \
-                        "0.0366095649, 0.0428555823, 0.0582790807, 0.0965390984, 0.2119377912", \
-                        "0.0532858601, 0.0602412697, 0.0765898860, 0.1134886500, 0.2226281736");
+                    values ("0.0336692005, 0.0399675232, 0.0557561420, 0.0950999367, 0.2114327603", \
+                        "0.0336613262, 0.0400075708, 0.0557932128, 0.0950804775, 0.2114195213", \
+                        "0.0336624853, 0.0399847876, 0.0558284015, 0.0950945443, 0.2114175188", \
+                        "0.0367552346, 0.0429675337, 0.0583911904, 0.0966171400, 0.2119610170", \
+                        "0.0536162842, 0.0605711610, 0.0768778722, 0.1138020823, 0.2227977062");
                 }
             }
         }

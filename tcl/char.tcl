@@ -13,28 +13,54 @@
 # once (models loaded once), then this file drives ngspice through a pipe
 # (`ngspice -p`): `alter` sets the sources and loads, `tran` runs a point,
 # `wrdata` writes its waveforms, which are measured here. Every loop is a
-# count (grid points, vectors, bisection steps).
+# count (grid points, vectors, bisection steps). ngspice runs with HOME set
+# to its run folder (axle::spice::start), where it leaves its history.
 #
-# Bench of one point (times in ns; P = half the functional period of the
-# corner, R = full CLK ramp = slew / (slew_upper - slew_lower) fraction):
-#   0 .. P          precharge, CLK low; the input rails of the vector rise
-#                   at P/2 (return-to-zero, input_slew_ns)
-#   P .. P+R        CLK rises (delay reference: CLK at delay_threshold_pct)
-#   P+R .. 2P+R     evaluate
-#   2P+R .. 2P+2R   CLK falls; the input rails fall from CLK's 50 % point
-#   2P+2R .. 3P+2R  precharge
+# Bench of one point: the clocked steady state of the specification,
+# section 6. Times in ns; T = the clock period, H = T/2, R = the full CLK
+# ramp (the table's CLK transition over the 20-80 % fraction), Ri = the full
+# input ramp (functional input_slew_ns). T is the corner's functional period
+# (section 7; axle::char::period) unless the ramp leaves a CLK level flat for
+# less than a quarter of it: then H = R + T/4 (axle::char::timing). The
+# transient starts from the DC operating point with CLK low and every input
+# rail low, and drives the same stimulus in every period k = 0, 1, 2, ...:
+#   k T                  CLK 50 % falling (precharge starts; k = 0: t = 0)
+#   k T + H - L          the vector's input rails rise (50 %; L =
+#                        functional input_lead_ns; return-to-zero)
+#   k T + H              CLK 50 % rising (evaluate; delay reference)
+#   (k+1) T              CLK 50 % falling, the input rails fall with it
+# This is the input timing of the functional stream of section 7 (there
+# with a new vector in every period; here the same one).
+# CLK and the input rails are ngspice pulse sources with period T (50 % duty
+# between the 50 % points). Periods 0 and 1 are the two full periods of the
+# same stimulus that the specification asks for; the figures are taken from
+# the evaluation of period 2 and the precharge that follows it (up to the
+# start of the CLK rise of period 3, where the run ends). The same figures
+# of period 1 are measured too, and each must agree with its period-2 value
+# within the regeneration tolerance of the specification, section 6
+# (liberty.regen_tol_rel, and regen_tol_abs_ns for times): a miss fails the
+# characterization with one line naming the vector and both values
+# (axle::char::steady_check). The run folder's steady.rpt holds the count of
+# figures compared and the largest difference over its allowance.
 # Per output rail the table entry is the largest delay (and slew) over the
 # vectors that make that rail switch (the rail's worst case); internal
 # energy is their mean. Energies: VDD times the charge from VPWR and VPB in
-# the evaluate window (CLK rise start .. CLK fall start) and the precharge
-# window (CLK fall start .. end), less 1/2 C_load VDD^2 on each edge (the
-# switching energy of the load, counted by the power tool on both edges).
-# Leakage: CLK high, the supply power at the end of the evaluate phase of
-# the middle grid point, per vector (axle::char::leakage says why not `op`);
-# CLK low, inputs low: `op`. Pin capacitance: the charge drawn from a rail's
-# source while it rises, over VDD (middle grid point). Setup: bisection
-# (axle::char::setup_all). Each run prints one line with its transient
-# count and wall time.
+# the evaluate window (CLK rise start .. CLK fall start of period 2) and the
+# precharge window (CLK fall start .. the next CLK rise start, which holds
+# the next rise of the input rails: the two windows tile one period), less
+# 1/2 C_load VDD^2 on each edge (the switching energy of the load, counted
+# by the power tool on both edges). Leakage, CLK high: the supply power at
+# the end of the evaluate phase of period 2 of the middle grid point, per
+# vector; CLK low, inputs low: a run of the middle grid point whose CLK and
+# input rails stop after period 2, so that the clock stays low from the
+# precharge after the measured evaluation on; the supply power once that
+# held precharge has settled (axle::char::leakage says why it is held), the
+# mean over the vectors. Pin capacitance: the charge drawn from a rail's
+# source while it rises in period 2 (up to the CLK rise), over VDD (middle
+# grid point). Setup: bisection (axle::char::setup_all), the late rail at
+# the same time in every period.
+# Each run prints one line with its transient count, the steady-state
+# figures compared and the wall time.
 
 namespace eval axle::spice {
     variable mark 0
@@ -81,12 +107,19 @@ proc axle::spice::template {name map} {
 }
 
 # Start one ngspice process on DECK (text) in folder DIR; returns a handle.
+# ngspice writes its command history (.ngspice_history) into HOME: the
+# process gets HOME set to DIR (only its own environment), so that nothing
+# of a run lands outside the build folder. It reads the .spiceinit of its
+# working folder, DIR.
 proc axle::spice::start {dir deck} {
     if {[auto_execok ngspice] eq ""} { axle::fail "missing tool: ngspice" }
     axle::write_atomic [file join $dir deck.sp] $deck
     set here [pwd]
+    set home [expr {[info exists ::env(HOME)] ? [list $::env(HOME)] : ""}]
     cd $dir
+    set ::env(HOME) [file normalize $dir]
     set rc [catch {::open |[list ngspice -p deck.sp 2>@1] r+} f]
+    if {$home eq ""} { unset ::env(HOME) } else { set ::env(HOME) [lindex $home 0] }
     cd $here
     if {$rc} { axle::fail "ngspice did not start in $dir: $f" }
     fconfigure $f -buffering line -translation lf
@@ -132,9 +165,23 @@ proc axle::spice::do {h args} {
     return $out
 }
 
+# Stop: `quit`, then read what ngspice still prints until it exits (at most
+# stop_polls polls 10 ms apart, a count), so that it ends normally (it writes
+# its history into HOME, the run folder) rather than on a closed pipe.
+proc axle::spice::stop_polls {} { return 500 }
 proc axle::spice::stop {h} {
     set f [dict get $h chan]
     catch {puts $f quit; flush $f}
+    catch {
+        fconfigure $f -blocking 0
+        set lf [::open [dict get $h log] a]
+        for {set i 0} {$i < [axle::spice::stop_polls]} {incr i} {
+            puts -nonewline $lf [::read $f]
+            if {[eof $f]} break
+            after 10
+        }
+        close $lf
+    }
     catch {::close $f}
 }
 
@@ -363,22 +410,51 @@ proc axle::char::check_netlist {cn netlist} {
     axle::fail "cell $cn: netlist $netlist has no subcircuit $cn"
 }
 
-# Timing of one bench point (ns): dict with the edges.
+# Timing of the bench at one CLK transition (ns): dict with T (period), H
+# (half period), R (CLK ramp), Ri (input ramp), warm (the count of full
+# periods before the measured one) and tstop. The edges of period k are
+# read with axle::char::edge.
 proc axle::char::timing {corner clk_slew} {
     set lo [expr {[axle::spec liberty slew_lower_pct] / 100.0}]
     set hi [expr {[axle::spec liberty slew_upper_pct] / 100.0}]
     set frac [expr {$hi - $lo}]
     set R [expr {$clk_slew / $frac}]
     set Ri [expr {[axle::spec functional input_slew_ns] / $frac}]
-    set P [expr {[axle::char::period $corner] / 2.0}]
-    set d [dict create P $P R $R Ri $Ri]
-    dict set d clk_rise0 $P
-    dict set d clk_rise50 [expr {$P + 0.5 * $R}]
-    dict set d clk_fall0 [expr {2 * $P + $R}]
-    dict set d clk_fall50 [expr {2 * $P + 1.5 * $R}]
-    dict set d in_rise0 [expr {0.5 * $P}]
-    dict set d tstop [expr {3 * $P + 2 * $R}]
+    set Tf [axle::char::period $corner]
+    # each CLK level stays flat for at least a quarter of the functional
+    # period: at 1.5 ns CLK transition (R = 2.5 ns) no 4 ns period holds a
+    # full-swing CLK with 50 % duty
+    set H [expr {max(0.5 * $Tf, $R + 0.25 * $Tf)}]
+    set d [dict create T [expr {2.0 * $H}] H $H P $H R $R Ri $Ri \
+        lead [axle::spec functional input_lead_ns] warm [axle::char::warm_periods]]
+    dict set d tstop [axle::char::edge $d [expr {[dict get $d warm] + 1}] rise0]
     return $d
+}
+
+# Full periods of the same stimulus before the measured evaluation (a count;
+# the specification, section 6, asks for at least two).
+proc axle::char::warm_periods {} { return 2 }
+
+# One edge of period K of a bench timing TM (ns):
+#   pre50   CLK 50 % falling at the start of the period (k T)
+#   in0     start of the input rails' rise (their 50 % point lead ns before
+#           CLK's rising 50 % point)
+#   rise0, rise50   CLK rise start and 50 % point (k T + H)
+#   fall0, fall50   CLK fall start and 50 % point ((k+1) T)
+#   next0   start of the next CLK rise (end of the precharge after period K)
+proc axle::char::edge {tm k which} {
+    set T [dict get $tm T]; set H [dict get $tm H]; set R [dict get $tm R]
+    set t0 [expr {$k * $T}]
+    switch -- $which {
+        pre50  { return $t0 }
+        in0    { return [expr {$t0 + $H - [dict get $tm lead] - 0.5 * [dict get $tm Ri]}] }
+        rise0  { return [expr {$t0 + $H - 0.5 * $R}] }
+        rise50 { return [expr {$t0 + $H}] }
+        fall0  { return [expr {$t0 + $T - 0.5 * $R}] }
+        fall50 { return [expr {$t0 + $T}] }
+        next0  { return [expr {$t0 + $T + $H - 0.5 * $R}] }
+    }
+    axle::fail "bench: unknown edge '$which'"
 }
 
 # Bench period of a corner: the functional period of section 7 where the
@@ -389,32 +465,41 @@ proc axle::char::period {corner} {
     return [tcl::mathfunc::max {*}[dict values $per]]
 }
 
-# Pulse vector (ns times) for alter.
-proc axle::char::pulse {v2 td tr tf pw per} {
-    return [format {[ 0 %.6g %.6gn %.6gn %.6gn %.6gn %.6gn ]} $v2 $td $tr $tf $pw $per]
+# Pulse vector (ns times) for alter; NP, when given, is the count of pulses
+# (ngspice's eighth pulse parameter).
+proc axle::char::pulse {v2 td tr tf pw per {np ""}} {
+    set s [format {[ 0 %.6g %.6gn %.6gn %.6gn %.6gn %.6gn} $v2 $td $tr $tf $pw $per]
+    if {$np ne ""} { append s " $np" }
+    return "$s \]"
 }
 
-# Program the sources for one point: CLK slew, vector, input rise time of
-# rail LATE (when given) moved so that its 50 % point is SETUP ns before
-# CLK's 50 % point.
-proc axle::char::program {h name corner tm vector {late ""} {setup ""}} {
+# Program the sources for one point, the same in every period: CLK with
+# ramp R, the vector's input rails rising lead ns before CLK and falling
+# with CLK (50 % points), the rail LATE (when given) rising with its 50 % point
+# SETUP ns before CLK's 50 % point. NP, when given, stops every pulse after
+# NP periods: CLK and the input rails then stay low (a clock stopped in
+# precharge).
+proc axle::char::program {h name corner tm vector {late ""} {setup ""} {np ""}} {
     set vdd [axle::spec corners $corner vdd]
-    set P [dict get $tm P]; set R [dict get $tm R]; set Ri [dict get $tm Ri]
-    set big [expr {10.0 * [dict get $tm tstop]}]
+    set T [dict get $tm T]; set H [dict get $tm H]
+    set R [dict get $tm R]; set Ri [dict get $tm Ri]
     set cmds {}
-    lappend cmds "alter @[axle::char::src CLK]\[pulse\] = [axle::char::pulse $vdd [dict get $tm clk_rise0] $R $R [expr {$P}] $big]"
+    lappend cmds "alter @[axle::char::src CLK]\[pulse\] = [axle::char::pulse $vdd \
+        [axle::char::edge $tm 0 rise0] $R $R [expr {$H - $R}] $T $np]"
     foreach i [axle::celldef $name inputs] {
         foreach rail [list ${i}_T ${i}_F] {
             set high [expr {$rail eq [axle::char::high_rail $i $vector]}]
-            set t0 [dict get $tm in_rise0]
+            set t0 [axle::char::edge $tm 0 in0]
             if {$rail eq $late} {
-                set t0 [expr {[dict get $tm clk_rise50] - $setup - 0.5 * $Ri}]
+                set t0 [expr {[axle::char::edge $tm 0 rise50] - $setup - 0.5 * $Ri}]
             }
-            set tfall [dict get $tm clk_fall50]
-            set pw [expr {$tfall - $t0 - $Ri}]
-            if {$pw <= 0} { set pw 0.001 }
+            # the fall's 50 % point on CLK's
+            set pw [expr {[axle::char::edge $tm 0 fall50] - 0.5 * $Ri - $t0 - $Ri}]
+            if {$t0 <= 0 || $pw <= 0} {
+                axle::fail "bench: rail $rail rises at [format %.4g $t0] ns, outside its period"
+            }
             set v2 [expr {$high ? $vdd : 0}]
-            lappend cmds "alter @[axle::char::src $rail]\[pulse\] = [axle::char::pulse $v2 $t0 $Ri $Ri $pw $big]"
+            lappend cmds "alter @[axle::char::src $rail]\[pulse\] = [axle::char::pulse $v2 $t0 $Ri $Ri $pw $T $np]"
         }
     }
     axle::spice::do $h {*}$cmds
@@ -429,16 +514,19 @@ proc axle::char::set_loads {h name c} {
     axle::spice::do $h {*}$cmds
 }
 
-# Largest time step of a transient (ns): 5 ps. On dpl_nand2_1 at the
-# fastest CLK slew and the smallest load (the fastest output edges), delays
-# and slews with a 5 ps step differ from those with 0.5 ps by less than
-# 0.5 ps, energies by 0.3 %; ngspice's own step control refines the edges.
+# Largest time step of a transient (ns): 5 ps. On the extracted dpl_nand2_1
+# at tt_025C_1v80, the fastest CLK slew and the smallest load (the fastest
+# output edges), vectors 00 and 11 of this clocked bench: delays with a 5 ps
+# step differ from those with 0.5 ps by at most 0.6 ps (0.4 %), 20-80 %
+# slews by at most 0.8 ps (2.4 % of a 31 ps slew), energies by less than
+# 0.1 %; ngspice's own step control refines the edges.
 proc axle::char::tmax {tm} {
     return 0.005
 }
 
-# Run one transient, write its waveforms, read them back.
-proc axle::char::run_tran {h name tm tag} {
+# Run one transient, write its waveforms, read them back. TMAX: the largest
+# time step (ns), axle::char::tmax unless given.
+proc axle::char::run_tran {h name tm tag {tmax ""}} {
     set vecs {v(clk)}
     foreach p [axle::char::out_rails $name] { lappend vecs "v([string tolower $p])" }
     lappend vecs {i(vvpwr)} {i(vvpb)} "i([axle::char::src CLK])"
@@ -447,8 +535,8 @@ proc axle::char::run_tran {h name tm tag} {
     incr ntran
     set f [file join [dict get $h dir] $tag.dat]
     file delete -force $f
-    set tmax [axle::char::tmax $tm]
-    axle::spice::do $h [format "tran 0.001n %.6gn 0 %.6gn" [dict get $tm tstop] $tmax] \
+    if {$tmax eq ""} { set tmax [axle::char::tmax $tm] }
+    axle::spice::do $h [format "tran 0.001n %.9gn 0 %.6gn" [dict get $tm tstop] $tmax] \
         "wrdata $tag.dat [join $vecs { }]"
     if {![file readable $f]} { axle::fail "ngspice wrote no waveform $f" }
     set w [axle::wave::load $f]
@@ -458,21 +546,37 @@ proc axle::char::run_tran {h name tm tag} {
     return $w
 }
 
-# Measure one bench run: per output, the winning rail's edges and the
-# energies; plus the losing rail's peak during evaluate. Times in ns.
-proc axle::char::measure {name corner tm w vector cload} {
+# Measure one bench run: the figures of the measured period (warm), checked
+# against the same figures of the period before (axle::char::steady_check).
+# LABEL names the point in an error.
+proc axle::char::measure {name corner tm w vector cload label} {
+    set k [dict get $tm warm]
+    set now [axle::char::measure_period $name $corner $tm $w $vector $cload $k]
+    set before [axle::char::measure_period $name $corner $tm $w $vector $cload [expr {$k - 1}]]
+    axle::char::steady_check $name $vector $label $before $now
+    return $now
+}
+
+# The figures of period K of one bench run: per output, the winning rail's
+# edges and the energies; the losing rail's peak during evaluate; the
+# charges drawn by CLK and the input rails while they rise; the supply
+# power at the end of evaluate. Times in ns.
+proc axle::char::measure_period {name corner tm w vector cload k} {
     set vdd [axle::spec corners $corner vdd]
     set dl [expr {[axle::spec liberty delay_threshold_pct] / 100.0 * $vdd}]
     set sl [expr {[axle::spec liberty slew_lower_pct] / 100.0 * $vdd}]
     set su [expr {[axle::spec liberty slew_upper_pct] / 100.0 * $vdd}]
     set t [lmap x [dict get $w time] {expr {$x * 1e9}}]
     set clk [dict get $w v(clk)]
-    set P [dict get $tm P]
-    set r0 [dict get $tm clk_rise0]; set f0 [dict get $tm clk_fall0]
-    set tend [dict get $tm tstop]
-    set c50r [axle::wave::cross $t $clk $dl rise 0 $f0]
+    set H [dict get $tm H]
+    set r0 [axle::char::edge $tm $k rise0]; set f0 [axle::char::edge $tm $k fall0]
+    set tend [axle::char::edge $tm $k next0]
+    if {[lindex $t end] < $tend - 1e-6} {
+        axle::fail "bench: the run ends at [format %.4g [lindex $t end]] ns, before the end of period [expr {$k + 1}] ($tend ns)"
+    }
+    set c50r [axle::wave::cross $t $clk $dl rise $r0 $f0]
     set c50f [axle::wave::cross $t $clk $dl fall $f0 $tend]
-    if {$c50r eq "" || $c50f eq ""} { axle::fail "bench: CLK does not cross [format %.3g $dl] V" }
+    if {$c50r eq "" || $c50f eq ""} { axle::fail "bench: CLK does not cross [format %.3g $dl] V in period [expr {$k + 1}]" }
     set ivdd [lmap a [dict get $w i(vvpwr)] b [dict get $w i(vvpb)] {expr {-($a + $b)}}]
     # charge in C (time in ns -> s)
     set qe [expr {[axle::wave::integ $t $ivdd $r0 $f0] * 1e-9}]
@@ -481,9 +585,9 @@ proc axle::char::measure {name corner tm w vector cload} {
     set res [dict create]
     # static supply power (nW) at the end of the evaluate phase, and a
     # quarter phase earlier (the two agree once the state has settled)
-    set tl [expr {$f0 - 0.01 * $P}]
+    set tl [expr {$f0 - 0.01 * $H}]
     dict set res leak_eval_nw [expr {[axle::wave::at $t $ivdd $tl] * $vdd * 1e9}]
-    dict set res leak_eval_early_nw [expr {[axle::wave::at $t $ivdd [expr {$tl - 0.25 * $P}]] * $vdd * 1e9}]
+    dict set res leak_eval_early_nw [expr {[axle::wave::at $t $ivdd [expr {$tl - 0.25 * $H}]] * $vdd * 1e9}]
     foreach o [axle::celldef $name outputs] {
         set win [axle::char::winning_rail $name $o $vector]
         set lose [axle::char::other_rail $win]
@@ -491,9 +595,9 @@ proc axle::char::measure {name corner tm w vector cload} {
         set vl [dict get $w "v([string tolower $lose])"]
         set d50r [axle::wave::cross $t $v $dl rise $c50r $f0]
         set d50f [axle::wave::cross $t $v $dl fall $c50f $tend]
-        foreach {k x} [list rise $d50r fall $d50f] {
+        foreach {e x} [list rise $d50r fall $d50f] {
             if {$x eq ""} {
-                axle::fail "vector [axle::char::vecname $name $vector]: rail $win does not $k through [format %.3g $dl] V in its phase"
+                axle::fail "vector [axle::char::vecname $name $vector]: rail $win does not $e through [format %.3g $dl] V in period [expr {$k + 1}]"
             }
         }
         set s20 [axle::wave::cross $t $v $sl rise $r0 $f0]
@@ -501,7 +605,7 @@ proc axle::char::measure {name corner tm w vector cload} {
         set f80 [axle::wave::cross $t $v $su fall $f0 $tend]
         set f20 [axle::wave::cross $t $v $sl fall $f0 $tend]
         if {$s20 eq "" || $s80 eq "" || $f80 eq "" || $f20 eq ""} {
-            axle::fail "vector [axle::char::vecname $name $vector]: rail $win has no full 20-80 % edge in its phase"
+            axle::fail "vector [axle::char::vecname $name $vector]: rail $win has no full 20-80 % edge in period [expr {$k + 1}]"
         }
         lassign [axle::wave::extrema $t $vl $c50r $c50f] -> lmax
         dict set res $o [dict create rail $win \
@@ -516,21 +620,76 @@ proc axle::char::measure {name corner tm w vector cload} {
     foreach p [concat CLK [axle::char::in_rails $name]] {
         set i [lmap x [dict get $w "i([axle::char::src $p])"] {expr {-$x}}]
         if {$p eq "CLK"} {
-            set a $r0; set b [expr {$r0 + [dict get $tm R] + 0.5 * $P}]
+            set a $r0; set b [expr {$r0 + [dict get $tm R] + 0.5 * $H}]
         } else {
-            set a [dict get $tm in_rise0]; set b [expr {$a + $Ri + 0.25 * $P}]
+            # the rail's ramp and what follows it up to the CLK rise (the
+            # charge of the precharged cell, not of its evaluation)
+            set a [axle::char::edge $tm $k in0]
+            set b [expr {max($a + $Ri, min($a + $Ri + 0.25 * $H, $r0))}]
         }
         dict set res q_$p [expr {[axle::wave::integ $t $i $a $b] * 1e-9}]
     }
     return $res
 }
 
+# The clocked steady state (the specification, section 6): each figure of
+# the measured period NOW lies within the regeneration tolerance of the same
+# figure of the period BEFORE (liberty.regen_tol_rel of the larger
+# magnitude, at least regen_tol_abs_ns for times): per output the delays
+# and slews of both edges and the energies; the charges of CLK and of the
+# rails the vector raises. A miss fails with one line naming the vector, the
+# point, the figure and both values. Each figure compared is counted in
+# axle::char::steady (compared, worst ratio of difference to allowance).
+namespace eval axle::char {
+    variable steady [dict create compared 0 worst_ratio 0.0 worst none]
+}
+proc axle::char::steady_reset {} {
+    variable steady
+    set steady [dict create compared 0 worst_ratio 0.0 worst none]
+}
+proc axle::char::steady_figure {vn label key before now istime} {
+    variable steady
+    set rel [axle::spec liberty regen_tol_rel]
+    set allow [expr {$rel * max(abs($before), abs($now))}]
+    if {$istime} { set allow [expr {max($allow, [axle::spec liberty regen_tol_abs_ns])}] }
+    set diff [expr {abs($now - $before)}]
+    set ratio [expr {$allow > 0 ? $diff / $allow : ($diff > 0 ? 1e99 : 0.0)}]
+    dict incr steady compared
+    if {$ratio > [dict get $steady worst_ratio]} {
+        dict set steady worst_ratio $ratio
+        dict set steady worst "vector $vn $label $key"
+    }
+    if {$diff > $allow} {
+        axle::fail [format "vector %s %s: %s is not in the clocked steady state: %.6g in the period before, %.6g in the measured one (allowed difference %.3g)" \
+            $vn $label $key $before $now $allow]
+    }
+}
+proc axle::char::steady_check {name vector label before now {keys ""}} {
+    set vn [axle::char::vecname $name $vector]
+    if {$keys eq ""} {
+        set keys {rise_delay rise_trans fall_delay fall_trans rise_energy_pj fall_energy_pj}
+        set qs [list q_CLK]
+        foreach i [axle::celldef $name inputs] { lappend qs q_[axle::char::high_rail $i $vector] }
+    } else {
+        set qs {}
+    }
+    foreach o [axle::celldef $name outputs] {
+        foreach key $keys {
+            axle::char::steady_figure $vn $label "$o $key" \
+                [dict get $before $o $key] [dict get $now $o $key] [regexp {_(delay|trans)$} $key]
+        }
+    }
+    foreach q $qs {
+        axle::char::steady_figure $vn $label $q [dict get $before $q] [dict get $now $q] 0
+    }
+}
+
 # ---------------------------------------------------------------------------
 # characterize
 # ---------------------------------------------------------------------------
 
-# Steps of the setup bisection (a count): the bracket is P wide, so the
-# resolution is P / 2^steps (2 ps at P = 2 ns).
+# Steps of the setup bisection (a count): the bracket is H wide, so the
+# resolution is H / 2^steps (2 ps at H = 2 ns).
 proc axle::char::setup_steps {} { return 10 }
 
 proc axle::characterize {name drive corner netlist} {
@@ -542,6 +701,7 @@ proc axle::characterize {name drive corner netlist} {
     set vectors [axle::vectors $name]
     set dir [axle::spice::rundir char_${cn}__$corner]
     set ::axle::char::ntran 0
+    axle::char::steady_reset
     set t0 [clock milliseconds]
     if {[catch {axle::spice::start $dir $deck} h]} {
         axle::fail "cell $cn corner $corner netlist $netlist: [regsub {^axle: } $h {}]"
@@ -563,7 +723,8 @@ proc axle::characterize {name drive corner netlist} {
                 foreach v $vectors {
                     axle::char::program $h $name $corner $tm $v
                     set w [axle::char::run_tran $h $name $tm p_${i}_${j}_[axle::char::vecname $name $v]]
-                    set m [axle::char::measure $name $corner $tm $w $v $c]
+                    set m [axle::char::measure $name $corner $tm $w $v $c \
+                        [format "at CLK transition %g ns, load %g pF" $s $c]]
                     dict set raw $i $j [axle::char::vecname $name $v] $m
                 }
                 incr j
@@ -579,7 +740,9 @@ proc axle::characterize {name drive corner netlist} {
         dict set res setup [axle::char::setup_all $h $name $corner \
             [lindex $idx1 $mid1] [lindex $idx2 $mid2] $raw $mid1 $mid2]
         # --- leakage per input vector --------------------------------------
-        dict set res leakage [axle::char::leakage $h $name $corner $raw $mid1 $mid2]
+        dict set res leakage [axle::char::leakage $h $name $corner \
+            [lindex $idx1 $mid1] [lindex $idx2 $mid2] $raw $mid1 $mid2]
+        dict set res steady [axle::char::steady_report $dir $cn $corner]
     } err opts]} {
         axle::spice::stop $h
         if {[dict get $opts -errorcode] eq "AXLE"} {
@@ -588,9 +751,29 @@ proc axle::characterize {name drive corner netlist} {
         return -options $opts $err
     }
     axle::spice::stop $h
-    axle::say [format "characterization %s %s: %d transients, %.1f s" $cn $corner \
-        $::axle::char::ntran [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    axle::say [format "characterization %s %s: %d transients, %d figures in the clocked steady state (largest difference %.3g of its allowance), %.1f s" \
+        $cn $corner $::axle::char::ntran [dict get $res steady compared] \
+        [dict get $res steady worst_ratio] [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return $res
+}
+
+# The steady-state check's figures of one characterization, written to
+# steady.rpt in its run folder (first line the verdict; it passes only when
+# figures were compared and none missed: a miss has already failed the
+# run). Returns the figures.
+proc axle::char::steady_report {dir cn corner} {
+    variable steady
+    set n [dict get $steady compared]
+    set r [dict get $steady worst_ratio]
+    set ok [expr {$n > 0 && $r <= 1.0}]
+    axle::report [file join $dir steady.rpt] [expr {$ok ? "pass" : "fail"}] [list \
+        cell $cn corner $corner warm_periods [axle::char::warm_periods] \
+        tol_rel [axle::spec liberty regen_tol_rel] tol_abs_ns [axle::spec liberty regen_tol_abs_ns] \
+        compared $n worst_ratio $r worst_figure [dict get $steady worst]]
+    if {!$ok} {
+        axle::fail "steady-state check: $n figures compared, largest difference [format %.3g $r] of its allowance"
+    }
+    return [dict create compared $n worst_ratio $r worst [dict get $steady worst]]
 }
 
 # Input pin capacitance (pF) from the middle grid point: the charge drawn
@@ -665,9 +848,11 @@ proc axle::char::setup_all {h name corner slew cload raw mid1 mid2} {
             set vn [axle::char::vecname $name $v]
             set base [dict get $raw $mid1 $mid2 $vn]
             set pred [list axle::char::setup_pass $h $name $corner $tm $v $p $base]
-            set P [dict get $tm P]
-            set hi [expr {[dict get $tm clk_rise50] - [dict get $tm in_rise0] - 0.5 * [dict get $tm Ri]}]
-            set lo [expr {-0.5 * $P}]
+            # from the bench's own input lead (where the base delay was
+            # measured) to H/2 after CLK
+            set H [dict get $tm H]
+            set hi [dict get $tm lead]
+            set lo [expr {-0.5 * $H}]
             if {![{*}$pred $hi]} {
                 axle::fail "cell $name rail $p vector $vn: setup search: the settled input ($hi ns before CLK) does not pass"
             }
@@ -688,7 +873,11 @@ proc axle::char::setup_all {h name corner slew cload raw mid1 mid2} {
 }
 
 # One setup trial: 1 when the outputs are correct and no delay grew by more
-# than setup_pushout_pct.
+# than setup_pushout_pct. The late rail arrives at the same time in every
+# period; the measured period and the one before must both give a full
+# output edge or both not, and their CLK-to-output delays must agree
+# (axle::char::steady_check), else the run is not in the steady state and
+# the characterization fails.
 proc axle::char::setup_pass {h name corner tm vector rail base setup} {
     variable setup_trial
     if {![info exists setup_trial]} { set setup_trial 0 }
@@ -698,7 +887,16 @@ proc axle::char::setup_pass {h name corner tm vector rail base setup} {
     set vdd [axle::spec corners $corner vdd]
     set pct [axle::spec liberty setup_pushout_pct]
     set lmax_ok [expr {[axle::spec functional losing_rail_max_frac_vdd] * $vdd}]
-    if {[catch {axle::char::measure $name $corner $tm $w $vector 0} m]} { return 0 }
+    set k [dict get $tm warm]
+    set bad_now [catch {axle::char::measure_period $name $corner $tm $w $vector 0 $k} m]
+    set bad_before [catch {axle::char::measure_period $name $corner $tm $w $vector 0 [expr {$k - 1}]} mb]
+    set label [format "setup of rail %s at %.4g ns" $rail $setup]
+    if {$bad_now != $bad_before} {
+        set say [lmap b [list $bad_before $bad_now] x [list $mb $m] {expr {$b ? [regsub {^axle: } $x {}] : "full output edges"}}]
+        axle::fail "vector [axle::char::vecname $name $vector] $label: not in the clocked steady state: in the period before: [lindex $say 0]; in the measured one: [lindex $say 1]"
+    }
+    if {$bad_now} { return 0 }
+    axle::char::steady_check $name $vector $label $mb $m {rise_delay}
     foreach o [axle::celldef $name outputs] {
         set b [dict get $base $o rise_delay]
         set d [dict get $m $o rise_delay]
@@ -709,32 +907,71 @@ proc axle::char::setup_pass {h name corner tm vector rail base setup} {
 }
 
 # Leakage (nW) per input vector with CLK high (evaluated and held) and with
-# CLK low (precharge, input rails low).
-# CLK high: the sense pair is a latch, so a DC operating point has two
-# stable solutions and a metastable one, and ngspice's `op` may land on any
-# of them (on dpl_nand2_1 at ss_n40C_1v60 it found the metastable one, some
-# uA). The state is the one the transient reached: the supply current at the
-# end of the evaluate phase of the middle grid point, where every node is
-# driven (the winning rail was checked high by axle::char::measure). It must
-# agree within leak_settle_rel with its value a quarter phase earlier.
-# CLK low: the precharge pfets set the state, the solution is unique: `op`.
+# CLK low (precharge, input rails low), both read in the settled phase of a
+# clocked run (the specification, section 6), never from `op` (whose
+# internal nodes start at other voltages; with CLK high the sense pair is a
+# latch whose DC solutions include a metastable one, some uA on dpl_nand2_1
+# at ss_n40C_1v60).
+# CLK high: the supply power at the end of the evaluate phase of the
+# measured period of the middle grid point, where every node is driven (the
+# winning rail was checked high by axle::char::measure).
+# CLK low: per vector, a run of the middle grid point whose CLK and input
+# rails pulse in periods 0 to warm only: the clock then stops in precharge
+# with the inputs low, and the run holds that state for leak_hold_periods
+# periods. The supply power at the end of the hold (CLK and both output
+# rails checked low there), the mean over the vectors. At the functional
+# period the precharge does not settle: the DPDN tops, charged to about
+# VDD - Vth when CLK falls, go on charging below threshold, and on
+# dpl_nand2_1 (tt_025C_1v80) the supply power after 2 ns of precharge is
+# some 150 nW, after 2 us still 10 % above its settled 1.04 nW; at
+# ss_n40C_1v60 it settles within 1 % only after some 100 us. The hold
+# measures no edge: its largest time step is the hold over leak_hold_steps.
+# Each value must agree within leak_settle_rel with its value a quarter
+# phase (CLK high) or a quarter of the hold (CLK low) earlier.
 proc axle::char::leak_settle_rel {} { return 0.01 }
-proc axle::char::leakage {h name corner raw mid1 mid2} {
+proc axle::char::leak_hold_periods {} { return [expr {1 << 20}] }
+proc axle::char::leak_hold_steps {} { return 4096 }
+proc axle::char::leakage {h name corner slew cload raw mid1 mid2} {
     set vdd [axle::spec corners $corner vdd]
     set out [axle::char::leak_eval $name $raw $mid1 $mid2]
-    # CLK low, every input rail low
-    set cmds {}
-    set when {}
-    foreach rail [concat [axle::char::in_rails $name] CLK] {
-        lappend cmds [format "alter @%s\[pulse\] = \[ 0 0 0 1n 1n 1n 100n \]" [axle::char::src $rail]]
-        lappend when "!$rail"
+    set tm [axle::char::timing $corner $slew]
+    set k [dict get $tm warm]
+    set hold [expr {[axle::char::leak_hold_periods] * [dict get $tm T]}]
+    dict set tm tstop [expr {[axle::char::edge $tm $k fall50] + $hold}]
+    set tmax [expr {$hold / [axle::char::leak_hold_steps]}]
+    set tl [expr {[dict get $tm tstop] - 0.01 * $hold}]
+    set tearly [expr {[dict get $tm tstop] - 0.26 * $hold}]
+    set low [expr {[axle::spec functional low_max_frac_vdd] * $vdd}]
+    axle::char::set_loads $h $name $cload
+    set vals {}
+    foreach v [axle::vectors $name] {
+        set vn [axle::char::vecname $name $v]
+        axle::char::program $h $name $corner $tm $v "" "" [expr {$k + 1}]
+        set w [axle::char::run_tran $h $name $tm leak_pre_$vn $tmax]
+        set t [lmap x [dict get $w time] {expr {$x * 1e9}}]
+        foreach p [concat CLK [axle::char::out_rails $name]] {
+            set x [axle::wave::at $t [dict get $w "v([string tolower $p])"] $tl]
+            if {$x > $low} {
+                axle::fail "vector $vn: $p is at [format %.4g $x] V at the end of the precharge ([format %.4g $tl] ns), not low"
+            }
+        }
+        set ivdd [lmap a [dict get $w i(vvpwr)] b [dict get $w i(vvpb)] {expr {-($a + $b)}}]
+        set a [expr {[axle::wave::at $t $ivdd $tl] * $vdd * 1e9}]
+        set b [expr {[axle::wave::at $t $ivdd $tearly] * $vdd * 1e9}]
+        axle::char::leak_settled $vn "a held precharge" $a $b
+        lappend vals $a
     }
-    lappend cmds op "wrdata leak_pre.dat i(vvpwr) i(vvpb)"
-    axle::spice::do $h {*}$cmds
-    set w [axle::wave::load [file join [dict get $h dir] leak_pre.dat]]
-    set i [expr {-([lindex [dict get $w i(vvpwr)] 0] + [lindex [dict get $w i(vvpb)] 0])}]
-    lappend out [dict create when [join $when &] value [expr {$i * $vdd * 1e9}]]
+    set when {}
+    foreach rail [concat [axle::char::in_rails $name] CLK] { lappend when "!$rail" }
+    lappend out [dict create when [join $when &] value [axle::char::mean $vals]]
     return $out
+}
+
+# A leakage value A and the same a quarter phase earlier, B.
+proc axle::char::leak_settled {vn phase a b} {
+    if {abs($a - $b) > [axle::char::leak_settle_rel] * abs($a) + 1e-6} {
+        axle::fail "vector $vn: supply power at the end of $phase has not settled ([format %.4g $b] nW, then [format %.4g $a] nW)"
+    }
 }
 
 # The CLK-high entries from the grid results (no simulation).
@@ -745,9 +982,7 @@ proc axle::char::leak_eval {name raw mid1 mid2} {
         set m [dict get $raw $mid1 $mid2 $vn]
         set a [dict get $m leak_eval_nw]
         set b [dict get $m leak_eval_early_nw]
-        if {abs($a - $b) > [axle::char::leak_settle_rel] * abs($a) + 1e-6} {
-            axle::fail "vector $vn: supply power at the end of evaluate has not settled ([format %.4g $b] nW, then [format %.4g $a] nW)"
-        }
+        axle::char::leak_settled $vn "evaluate" $a $b
         set when {}
         foreach i [axle::celldef $name inputs] {
             foreach rail [list ${i}_T ${i}_F] {

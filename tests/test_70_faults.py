@@ -287,7 +287,7 @@ def spec_fault_ids():
 def test_every_fault_of_section_12_has_a_patch():
     ids = spec_fault_ids()
     want = sorted(set(ids) - set(NOT_HERE))
-    ids_ = {p.name.split("_")[0] for p in PATCHES.glob("*.patch")}
+    ids_ = {p.name.split("_")[0] for p in PATCHES.glob("[FD][0-9]*_*.patch")}
     have = sorted({VARIANTS.get(i, i) for i in ids_})
     assert have == want, f"patches {have}, faults of section 12 that apply to the spine cells {want}"
     assert sorted({VARIANTS.get(f, f) for f in FAULTS}) == want, f"this file runs {sorted(FAULTS)}, section 12 needs {want}"

@@ -46,8 +46,8 @@ module dpl_nand2_1 (A_T, A_F, B_T, B_F, CLK,
     assign X_T = X_T_q;
     assign X_F = X_F_q;
     specify
-        (CLK => X_T) = (0.220859, 0.330003);
-        (CLK => X_F) = (0.219135, 0.333886);
+        (CLK => X_T) = (0.201829, 0.327119);
+        (CLK => X_F) = (0.200561, 0.329653);
     endspecify
 endmodule
 `endcelldefine

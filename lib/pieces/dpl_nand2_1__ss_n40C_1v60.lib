@@ -80,26 +80,26 @@ library ("axle__ss_n40C_1v60") {
     }
     cell ("dpl_nand2_1") {
         area : 30.0288000000;
-        cell_leakage_power : 0.0164393372;
+        cell_leakage_power : 0.0164392525;
         leakage_power () {
             when : "!A_T&A_F&!B_T&B_F&CLK";
-            value : 0.0148396079;
+            value : 0.0148395687;
         }
         leakage_power () {
             when : "!A_T&A_F&B_T&!B_F&CLK";
-            value : 0.0148394381;
+            value : 0.0148394404;
         }
         leakage_power () {
             when : "A_T&!A_F&!B_T&B_F&CLK";
-            value : 0.0148394383;
+            value : 0.0148392987;
         }
         leakage_power () {
             when : "A_T&!A_F&B_T&!B_F&CLK";
-            value : 0.0148394831;
+            value : 0.0148394803;
         }
         leakage_power () {
             when : "!A_T&!A_F&!B_T&!B_F&!CLK";
-            value : 0.0228387184;
+            value : 0.0228384744;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -123,7 +123,7 @@ library ("axle__ss_n40C_1v60") {
         }
         pin ("A_T") {
             direction : "input";
-            capacitance : 0.0006753820;
+            capacitance : 0.0007470284;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -131,13 +131,13 @@ library ("axle__ss_n40C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("scalar") {
-                    values ("-0.0744628906");
+                    values ("-0.0470703125");
                 }
             }
         }
         pin ("A_F") {
             direction : "input";
-            capacitance : 0.0006751981;
+            capacitance : 0.0007677399;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -145,13 +145,13 @@ library ("axle__ss_n40C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("scalar") {
-                    values ("-0.0744628906");
+                    values ("-0.0470703125");
                 }
             }
         }
         pin ("B_T") {
             direction : "input";
-            capacitance : 0.0006061976;
+            capacitance : 0.0007601412;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -159,13 +159,13 @@ library ("axle__ss_n40C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("scalar") {
-                    values ("-0.0704345703");
+                    values ("-0.0535156250");
                 }
             }
         }
         pin ("B_F") {
             direction : "input";
-            capacitance : 0.0006747642;
+            capacitance : 0.0007512974;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -173,14 +173,14 @@ library ("axle__ss_n40C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("scalar") {
-                    values ("-0.0664062500");
+                    values ("-0.0470703125");
                 }
             }
         }
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0052579676;
+            capacitance : 0.0050846820;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -196,20 +196,20 @@ library ("axle__ss_n40C_1v60") {
                 rise_power ("axle_pwr_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0095058416, 0.0109707162, 0.0154420624, 0.0284391806, 0.0670192909", \
-                        "0.0094588239, 0.0109239360, 0.0153943163, 0.0283905119, 0.0669778086", \
-                        "0.0093496069, 0.0108128304, 0.0152760747, 0.0282569835, 0.0668497216", \
-                        "0.0092273759, 0.0106873965, 0.0151419906, 0.0281070054, 0.0667024710", \
-                        "0.0091716803, 0.0106251507, 0.0150663374, 0.0280051044, 0.0665900507");
+                    values ("0.0091782333, 0.0106399626, 0.0151045440, 0.0280762919, 0.0666036061", \
+                        "0.0088952109, 0.0103629362, 0.0148370551, 0.0278176579, 0.0663589437", \
+                        "0.0097213458, 0.0111845375, 0.0156453051, 0.0286011977, 0.0671438032", \
+                        "0.0090247861, 0.0104815086, 0.0149277861, 0.0278608455, 0.0664025516", \
+                        "0.0088757274, 0.0103239264, 0.0147543956, 0.0276711150, 0.0662077437");
                 }
                 fall_power ("axle_pwr_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0228592545, 0.0215139767, 0.0173026656, 0.0047233092, -0.0334979971", \
-                        "0.0222700837, 0.0209259160, 0.0167157842, 0.0041410306, -0.0340765421", \
-                        "0.0216371248, 0.0202931439, 0.0160832316, 0.0035146394, -0.0346892721", \
-                        "0.0212911706, 0.0199464611, 0.0157285027, 0.0031372311, -0.0350508628", \
-                        "0.0211111166, 0.0197494719, 0.0155040935, 0.0028768567, -0.0352989392");
+                    values ("0.0234993858, 0.0221605325, 0.0179610584, 0.0053945763, -0.0328194837", \
+                        "0.0234301381, 0.0220864300, 0.0178769044, 0.0053048002, -0.0329109313", \
+                        "0.0214282888, 0.0200842207, 0.0158738358, 0.0033048071, -0.0348971179", \
+                        "0.0211461721, 0.0198013570, 0.0155830317, 0.0029906723, -0.0351959597", \
+                        "0.0209289402, 0.0195674371, 0.0153213992, 0.0026929302, -0.0354789014");
                 }
             }
             timing () {
@@ -218,20 +218,20 @@ library ("axle__ss_n40C_1v60") {
                 cell_rise ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.2159864224, 0.2324466729, 0.2744086319, 0.3764518677, 0.6540878014", \
-                        "0.2336512086, 0.2501000460, 0.2920470064, 0.3941075596, 0.6718160286", \
-                        "0.2809060296, 0.2973149410, 0.3391899468, 0.4412257254, 0.7190363328", \
-                        "0.3772434107, 0.3942240805, 0.4372832245, 0.5411087592, 0.8194251600", \
-                        "0.5399198633, 0.5579464618, 0.6030378590, 0.7092622239, 0.9901606043");
+                    values ("0.1924205720, 0.2089053953, 0.2508818255, 0.3527352904, 0.6299968776", \
+                        "0.2083768177, 0.2248549201, 0.2668218546, 0.3686818717, 0.6460123918", \
+                        "0.2478212381, 0.2642859303, 0.3061993353, 0.4079826163, 0.6853661961", \
+                        "0.3365422562, 0.3537559029, 0.3971971023, 0.5013535280, 0.7797837685", \
+                        "0.4865497623, 0.5051713955, 0.5512879113, 0.6584640702, 0.9394677277");
                 }
                 rise_transition ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0494616609, 0.0648073509, 0.1084534882, 0.2317979698, 0.6122042701", \
-                        "0.0494901090, 0.0648275960, 0.1084677680, 0.2318369445, 0.6122327422", \
-                        "0.0495702367, 0.0647946622, 0.1085229645, 0.2319989784, 0.6123110889", \
-                        "0.0518943197, 0.0673616690, 0.1115712332, 0.2346591913, 0.6128597066", \
-                        "0.0562215986, 0.0720219450, 0.1165464911, 0.2393959670, 0.6171901264");
+                    values ("0.0494222530, 0.0647190229, 0.1083553125, 0.2316183511, 0.6121209635", \
+                        "0.0493885816, 0.0647554680, 0.1083628758, 0.2316535984, 0.6121472103", \
+                        "0.0496646565, 0.0649765089, 0.1085680631, 0.2318621283, 0.6122185369", \
+                        "0.0528964973, 0.0683945136, 0.1125867382, 0.2357957504, 0.6133268672", \
+                        "0.0590559912, 0.0748269187, 0.1192023122, 0.2412159681, 0.6178344083");
                 }
             }
             timing () {
@@ -240,20 +240,20 @@ library ("axle__ss_n40C_1v60") {
                 cell_fall ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.4076491729, 0.4206331665, 0.4500744550, 0.5102019659, 0.6461296895", \
-                        "0.4198035126, 0.4327691854, 0.4622386074, 0.5223926018, 0.6583362134", \
-                        "0.4923002613, 0.5052802769, 0.5347476700, 0.5949153138, 0.7308912747", \
-                        "0.7085389731, 0.7215085708, 0.7509375829, 0.8110482157, 0.9470966818", \
-                        "1.2007866428, 1.2143256984, 1.2446284169, 1.3053689513, 1.4417649328");
+                    values ("0.3855046913, 0.3984870687, 0.4279468762, 0.4880833615, 0.6240070741", \
+                        "0.4081259631, 0.4210948878, 0.4505717864, 0.5107326098, 0.6466729937", \
+                        "0.4883784736, 0.5013400008, 0.5308073545, 0.5909798450, 0.7269641928", \
+                        "0.7072965787, 0.7202437864, 0.7496785590, 0.8097881657, 0.9458418246", \
+                        "1.2002848953, 1.2138643392, 1.2441714310, 1.3049090181, 1.4413087073");
                 }
                 fall_transition ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0425725456, 0.0504480558, 0.0705714166, 0.1208060609, 0.2658488410", \
-                        "0.0425375005, 0.0503778397, 0.0705718604, 0.1207864429, 0.2658585084", \
-                        "0.0425309749, 0.0504188420, 0.0705852382, 0.1207862092, 0.2658402602", \
-                        "0.0425570162, 0.0504542883, 0.0705789479, 0.1208418323, 0.2658547629", \
-                        "0.0459047725, 0.0536146143, 0.0731133785, 0.1222367770, 0.2663161871");
+                    values ("0.0425626059, 0.0504453436, 0.0705525921, 0.1207959682, 0.2658479176", \
+                        "0.0425362662, 0.0503768480, 0.0705693332, 0.1207795707, 0.2658543945", \
+                        "0.0425400948, 0.0503615288, 0.0705632476, 0.1207655857, 0.2658409729", \
+                        "0.0425540059, 0.0503867704, 0.0705904748, 0.1208311246, 0.2658660802", \
+                        "0.0459577427, 0.0535800637, 0.0731100269, 0.1222590231, 0.2663252223");
                 }
             }
         }
@@ -268,20 +268,20 @@ library ("axle__ss_n40C_1v60") {
                 rise_power ("axle_pwr_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0092237999, 0.0106939614, 0.0151769816, 0.0281768977, 0.0667317473", \
-                        "0.0091529202, 0.0106232606, 0.0151051284, 0.0281056575, 0.0666701046", \
-                        "0.0090458652, 0.0105126257, 0.0149834217, 0.0279688599, 0.0665491319", \
-                        "0.0089174067, 0.0103783086, 0.0148353981, 0.0277993350, 0.0663886594", \
-                        "0.0088609839, 0.0103133973, 0.0147529039, 0.0276896630, 0.0662721627");
+                    values ("0.0090499336, 0.0105153627, 0.0149877575, 0.0279584108, 0.0664703856", \
+                        "0.0087505342, 0.0102219453, 0.0147031918, 0.0276841937, 0.0662129418", \
+                        "0.0095962448, 0.0110616378, 0.0155265119, 0.0284862980, 0.0670286169", \
+                        "0.0089431125, 0.0104002187, 0.0148473531, 0.0277831306, 0.0663296785", \
+                        "0.0088061853, 0.0102545083, 0.0146855959, 0.0276044430, 0.0661462633");
                 }
                 fall_power ("axle_pwr_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0234610909, 0.0221153861, 0.0179038579, 0.0053252537, -0.0328966195", \
-                        "0.0228320789, 0.0214875782, 0.0172774162, 0.0047034786, -0.0335144532", \
-                        "0.0221516478, 0.0208074568, 0.0165976006, 0.0040310525, -0.0341717477", \
-                        "0.0218003071, 0.0204553641, 0.0162380884, 0.0036500271, -0.0345338675", \
-                        "0.0216218506, 0.0202576181, 0.0160145307, 0.0033894097, -0.0347817898");
+                    values ("0.0239691593, 0.0226303724, 0.0184315095, 0.0058666126, -0.0323477049", \
+                        "0.0238957624, 0.0225518693, 0.0183424367, 0.0057716352, -0.0324442450", \
+                        "0.0219596668, 0.0206153428, 0.0164050637, 0.0038380621, -0.0343624648", \
+                        "0.0216423603, 0.0202974082, 0.0160797221, 0.0034905226, -0.0346916267", \
+                        "0.0214393669, 0.0200749852, 0.0158314756, 0.0032052463, -0.0349618754");
                 }
             }
             timing () {
@@ -290,20 +290,20 @@ library ("axle__ss_n40C_1v60") {
                 cell_rise ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.2140237007, 0.2303415307, 0.2720528869, 0.3737063791, 0.6510598666", \
-                        "0.2316140649, 0.2479195197, 0.2896172752, 0.3912917846, 0.6687154272", \
-                        "0.2786415808, 0.2949104248, 0.3365452125, 0.4381877948, 0.7157182362", \
-                        "0.3744618308, 0.3913156635, 0.4341624504, 0.5376348277, 0.8156883537", \
-                        "0.5365777876, 0.5544944837, 0.5994157746, 0.7052798145, 0.9858582956");
+                    values ("0.1908558685, 0.2071969739, 0.2489188659, 0.3503729230, 0.6273696752", \
+                        "0.2067414772, 0.2230760140, 0.2647869171, 0.3662519897, 0.6433079957", \
+                        "0.2464629598, 0.2627812069, 0.3044382255, 0.4058322163, 0.6829493545", \
+                        "0.3344745049, 0.3515544149, 0.3947751935, 0.4985521073, 0.7767357604", \
+                        "0.4965322821, 0.5131170552, 0.5549224769, 0.6567642560, 0.9356342469");
                 }
                 rise_transition ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0499319190, 0.0651556207, 0.1085907838, 0.2317652082, 0.6124749190", \
-                        "0.0499328710, 0.0651247755, 0.1085958934, 0.2318095374, 0.6124971747", \
-                        "0.0498309314, 0.0650979153, 0.1086159035, 0.2319445663, 0.6125686913", \
-                        "0.0523249859, 0.0677223292, 0.1117304362, 0.2346946104, 0.6131253069", \
-                        "0.0567741641, 0.0725047734, 0.1168580026, 0.2393846739, 0.6174157008");
+                    values ("0.0496934500, 0.0650166830, 0.1084509106, 0.2315824208, 0.6123987020", \
+                        "0.0498502532, 0.0650748503, 0.1085033551, 0.2316488883, 0.6124182940", \
+                        "0.0500817228, 0.0652686758, 0.1087069582, 0.2318537157, 0.6124893587", \
+                        "0.0533540556, 0.0688111371, 0.1127810492, 0.2358274231, 0.6136176218", \
+                        "0.0597108089, 0.0753446232, 0.1195488294, 0.2412314414, 0.6180487111");
                 }
             }
             timing () {
@@ -312,20 +312,20 @@ library ("axle__ss_n40C_1v60") {
                 cell_fall ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.4177979103, 0.4306455749, 0.4599039216, 0.5198395376, 0.6555000470", \
-                        "0.4288436144, 0.4416909501, 0.4709838475, 0.5309436365, 0.6666196022", \
-                        "0.4998656258, 0.5126938488, 0.5419834574, 0.6019764711, 0.7376971979", \
-                        "0.7158763831, 0.7287180520, 0.7579878858, 0.8179167597, 0.9537144487", \
-                        "1.2087337253, 1.2220925833, 1.2520958978, 1.3125142728, 1.4486233342");
+                    values ("0.3943719859, 0.4071949138, 0.4364943952, 0.4964509133, 0.6321141331", \
+                        "0.4145960498, 0.4274255191, 0.4567295775, 0.5167127168, 0.6523941410", \
+                        "0.4948035777, 0.5076316566, 0.5369222861, 0.5969156282, 0.7326434587", \
+                        "0.7142580194, 0.7271105182, 0.7563630866, 0.8162919845, 0.9520955414", \
+                        "1.2081097662, 1.2214588207, 1.2514823864, 1.3119055821, 1.4480194247");
                 }
                 fall_transition ("axle_del_5x5_x1") {
                     index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
-                    values ("0.0427609702, 0.0505793353, 0.0706227029, 0.1207415297, 0.2656895824", \
-                        "0.0427540638, 0.0505754547, 0.0706433090, 0.1207508488, 0.2656683472", \
-                        "0.0427624991, 0.0505810227, 0.0706173615, 0.1207246073, 0.2656601487", \
-                        "0.0427357771, 0.0505613898, 0.0706815360, 0.1207973981, 0.2656932981", \
-                        "0.0462505772, 0.0538479051, 0.0733277105, 0.1223026425, 0.2661864467");
+                    values ("0.0427261638, 0.0505257697, 0.0706030974, 0.1207279893, 0.2656900800", \
+                        "0.0427455174, 0.0505709370, 0.0706407100, 0.1207444317, 0.2656748375", \
+                        "0.0427375562, 0.0505665064, 0.0706436565, 0.1207371307, 0.2656578437", \
+                        "0.0427692328, 0.0505924948, 0.0706943245, 0.1208177358, 0.2656853966", \
+                        "0.0462378653, 0.0539009790, 0.0733619551, 0.1223136993, 0.2661875439");
                 }
             }
         }
