@@ -26,8 +26,8 @@ printed.
 
 | figure | conditions | value | source |
 |---|---|---|---|
-| dpl_nand2_1 evaluate delay, CLK rise to X_T rise (Liberty, worst vector) | tt_025C_1v80, CLK transition 0.05 ns, 0.005 pF on each rail, clocked steady state | 0.196 ns | Liberty lib/axle__tt_025C_1v80.lib, dpl_nand2_1 X_T rising_edge cell_rise at index_1 0.05, index_2 0.005 |
-| the same | ss_n40C_1v60, CLK transition 0.05 ns, 0.005 pF on each rail, clocked steady state | 0.292 ns | Liberty lib/axle__ss_n40C_1v60.lib, dpl_nand2_1 X_T rising_edge cell_rise at index_1 0.05, index_2 0.005 |
+| dpl_nand2_1 evaluate delay, CLK rise to X_T rise (Liberty, worst vector) | tt_025C_1v80, CLK transition 0.05 ns, 0.005 pF on each rail, clocked steady state | 0.183 ns | Liberty lib/axle__tt_025C_1v80.lib, dpl_nand2_1 X_T rising_edge cell_rise at index_1 0.05, index_2 0.005 |
+| the same | ss_n40C_1v60, CLK transition 0.05 ns, 0.005 pF on each rail, clocked steady state | 0.267 ns | Liberty lib/axle__ss_n40C_1v60.lib, dpl_nand2_1 X_T rising_edge cell_rise at index_1 0.05, index_2 0.005 |
 | dpl_nand2_1 NED (section 8; target 0.05) | tt_025C_1v80, 0.005 pF on each rail, the stream of section 7 (16 ordered pairs) | 0.0197 | report reports/balance/dpl_nand2_1 field ned |
 | dpl_nand2_1 NSD (section 8; target 0.01) | the same run | 0.0054 | report reports/balance/dpl_nand2_1 field nsd |
 | dpl_nand2_1 least energy per cycle (vector pair) | the same run | 60.13 fJ (11>01) | report reports/balance/dpl_nand2_1 fields emin_fj, vec_emin |
