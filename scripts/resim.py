@@ -3,15 +3,36 @@
 
 The specification, section 6: one arc per cell, re-simulated by an
 independent bench, lies within resim_tol_rel or resim_tol_abs_ns (whichever
-is larger) of its table entry. This bench is written apart from
-tcl/char.tcl: its own deck (one copy of the cell per input vector that
-raises the arc's rail, all in one transient), ngspice in batch mode with
+is larger) of its table entry; the bench drives the cell with the clocked
+vector stream of section 7 at the arc's transition and load, and every
+figure is taken in the clocked steady state (at least two full clock
+periods before the measured evaluation).
+
+This bench is written apart from tcl/char.tcl and tcl/func.tcl: its own
+stream (a closed walk through every ordered pair of input vectors, built
+here), its own deck (one copy of the cell), ngspice in batch mode with
 .meas lines, and its own Liberty reader.
+
+Stream (the specification, section 7; times from docs/spec/spec.json):
+period T = functional.period_ns of the corner, 50 % duty: CLK's 50 %
+points at k*T + T/2 (rise) and (k+1)*T (fall) in period k, each edge a
+linear ramp centred on its 50 % point, of the arc's CLK transition over the
+slew fraction (slew_upper_pct - slew_lower_pct). In period k the high rail
+of each input of the period's vector rises with its 50 % point
+input_lead_ns before CLK's rising 50 % point and falls with its 50 % point
+at CLK's falling one (return-to-zero, ramps of input_slew_ns over the slew
+fraction); the other rail stays low. Each output rail is loaded by the
+arc's load. The vectors: WARMUP periods (the last two of the walk), then the
+walk, so that every ordered pair of vectors appears once from period WARMUP
+on.
 
 Arc: CLK -> <out>_T rising (timing_type rising_edge, cell_rise) at the table
 point index_1[ARC_I], index_2[ARC_J] (unequal indices, so that a table with
-its axes exchanged is caught). The figure compared is the largest delay over
-the vectors that raise the rail, as the table holds.
+its axes exchanged is caught). Measured at every evaluation from period
+WARMUP on whose vector raises the rail: CLK's rising 50 % point to the
+rail's rising 50 % point, which must lie within that evaluate phase (before
+CLK's falling 50 % point). The figure compared is the largest of those
+(the table holds the worst over vectors).
 
 usage: resim.py --cell dpl_nand2_1 --netlist N.pex.spice --lib L.lib
                 [--corner tt_025C_1v80] [--report R.rpt] [--rundir D]
@@ -19,7 +40,15 @@ usage: resim.py --cell dpl_nand2_1 --netlist N.pex.spice --lib L.lib
 --corner defaults to the corner named by the library group of L
 (`library ("axle__<corner>")`); --report defaults to
 $AXLE_BUILD/reports/G10/<cell>__<corner>.rpt (first line `verdict: pass`
-or `verdict: fail`); exit status 0 on pass, 1 on fail.
+or `verdict: fail`, then `key: value` lines); the report is deleted before
+anything is checked; exit status 0 on pass, 1 on fail. ngspice runs in the
+run folder with HOME set to it (nothing lands outside it).
+
+Report fields: cell, corner, netlist, liberty, arc, clk_transition_ns,
+load_pf, period_ns, input_lead_ns, input_slew_ns, warmup_periods, vectors
+(the count of input vectors in the stream), stream (the vector of each
+period), evaluations (the count measured), eval_<period>: <pair> <ns> for
+each, table_ns, resim_ns (the largest eval), diff_ns, allowed_ns; or error.
 """
 import argparse
 import json
@@ -32,6 +61,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ARC_I = 3   # index_1 position: CLK transition
 ARC_J = 1   # index_2 position: load
+WARMUP = 2  # full clock periods before the first measured evaluation
 
 
 def spec():
@@ -174,59 +204,146 @@ foreach v [axle::vectors $n] {
     return name, d
 
 
-# --- the bench ---------------------------------------------------------------
+# --- the stream --------------------------------------------------------------
 
-def deck(cell, d, netlist, corner, sp, clk_slew, load_pf, vectors):
+def pair_walk(n):
+    """A closed walk over symbols 0 .. n-1 that takes every ordered pair
+    (a, b), a == b included, exactly once: an Eulerian circuit of the
+    complete directed graph with loops (Hierholzer's method). n*n + 1
+    symbols, the first equal to the last."""
+    if n < 1:
+        raise Fail("a pair walk of %d vectors" % n)
+    todo = {v: list(range(n)) for v in range(n)}
+    stack, walk = [0], []
+    while stack:
+        v = stack[-1]
+        if todo[v]:
+            stack.append(todo[v].pop())
+        else:
+            walk.append(stack.pop())
+    walk.reverse()
+    pairs = set(zip(walk, walk[1:]))
+    if len(walk) != n * n + 1 or len(pairs) != n * n:
+        raise Fail("pair walk of %d vectors: %d symbols, %d pairs" % (n, len(walk), len(pairs)))
+    return walk
+
+
+def stream(n, warmup=WARMUP):
+    """Vector indices per clock period: WARMUP periods, then the walk
+    without its closing symbol. The walk is closed, so the warm-up is its
+    last WARMUP symbols (taken cyclically): the evaluations from period
+    WARMUP on hold every ordered pair once."""
+    body = pair_walk(n)[:-1]
+    return [body[k % len(body)] for k in range(-warmup, 0)] + body
+
+
+def measured(seq, raises, warmup=WARMUP):
+    """Periods k >= WARMUP whose vector raises the rail, with their pairs."""
+    return [(k, seq[k - 1], seq[k]) for k in range(warmup, len(seq)) if raises[seq[k]]]
+
+
+def worst_over_evaluations(values):
+    """The figure: the largest delay over the measured evaluations."""
+    vals = list(values)
+    if not vals:
+        raise Fail("no measured evaluation")
+    return max(vals)
+
+
+def timing(sp, corner, clk_slew):
+    """Times of the stream (ns): dict T, R (CLK ramp), Ri (input ramp), lead."""
+    per = sp["functional"]["period_ns"]
+    if corner not in per:
+        raise Fail("corner %s: the specification gives no functional period (functional.period_ns)" % corner)
+    frac = (sp["liberty"]["slew_upper_pct"] - sp["liberty"]["slew_lower_pct"]) / 100.0
+    t = {"T": float(per[corner]), "R": clk_slew / frac,
+         "Ri": sp["functional"]["input_slew_ns"] / frac, "lead": sp["functional"]["input_lead_ns"]}
+    # CLK must reach both rails in every phase, and the input rails must
+    # fall before they rise again
+    if t["R"] >= t["T"] / 2 or t["lead"] + t["Ri"] >= t["T"] / 2:
+        raise Fail("corner %s: CLK ramp %.4g ns or input lead %.4g ns does not fit the half period %.4g ns"
+                   % (corner, t["R"], t["lead"], t["T"] / 2))
+    return t
+
+
+def pwl(points):
+    return "PWL(" + " ".join("%.9gn %.6g" % p for p in points) + ")"
+
+
+def deck(cell, d, netlist, corner, sp, clk_slew, load_pf, seq, evals, node_of):
+    """The bench text: one copy of the cell, the stream SEQ (vector indices
+    per period), .meas lines d<k> for each measured period k of EVALS."""
     c = sp["corners"][corner]
     vdd = c["vdd"]
-    lo = sp["liberty"]["slew_lower_pct"] / 100.0
-    hi = sp["liberty"]["slew_upper_pct"] / 100.0
-    thr = sp["liberty"]["delay_threshold_pct"] / 100.0
-    ramp = clk_slew / (hi - lo)
-    iramp = sp["functional"]["input_slew_ns"] / (hi - lo)
-    per = sp["functional"]["period_ns"]
-    half = (per[corner] if corner in per else max(per.values())) / 2.0
-    t_rise = half                      # CLK leaves 0
-    t_fall = 2 * half + ramp           # CLK leaves VDD
-    t_in = 0.5 * half                  # input rails leave 0
-    t_in_fall = t_fall + 0.5 * ramp    # input rails fall from CLK's 50 % point
-    tstop = 3 * half + 2 * ramp
+    h = sp["liberty"]["delay_threshold_pct"] / 100.0 * vdd
+    tm = timing(sp, corner, clk_slew)
+    T, R, Ri, lead = tm["T"], tm["R"], tm["Ri"], tm["lead"]
+    n = len(seq)
+    ck = [(0, 0)]
+    for k in range(n):
+        tr, tf = k * T + T / 2, (k + 1) * T
+        ck += [(tr - R / 2, 0), (tr + R / 2, vdd), (tf - R / 2, vdd), (tf + R / 2, 0)]
+    rails = {}
+    for j, name in enumerate(d["inputs"]):
+        for rail in ("T", "F"):
+            pts = [(0, 0)]
+            for k in range(n):
+                bit = d["vectors"][seq[k]][0][j]
+                if (bit == 1) == (rail == "T"):
+                    ti, tf = k * T + T / 2 - lead, (k + 1) * T
+                    pts += [(ti - Ri / 2, 0), (ti + Ri / 2, vdd), (tf - Ri / 2, vdd), (tf + Ri / 2, 0)]
+            rails["%s_%s" % (name, rail)] = pts
+    tstop = n * T + T / 4
     lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    out = ["* G10 independent bench: %s %s, CLK slew %g ns, load %g pF" % (cell, corner, clk_slew, load_pf),
+    out = ["* G10 independent bench: %s %s, clocked vector stream of %d periods of %g ns," % (cell, corner, n, T),
+           "* CLK transition %g ns, load %g pF on each output rail" % (clk_slew, load_pf),
            '.lib "%s" %s' % (lib, c["models"]),
            '.include "%s"' % os.path.abspath(netlist),
            ".temp %g" % c["temp_c"],
-           "VDDA vdda 0 %g" % vdd,
-           "VSSA 0 vssa 0",
-           "VCK ck 0 PWL(0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0)" % (t_rise, t_rise + ramp, vdd, t_fall, vdd, t_fall + ramp)]
-    meas = []
-    for k, (bits, outs) in enumerate(vectors):
-        conn = {"VPWR": "vdda", "VPB": "vdda", "VGND": "vssa", "VNB": "vssa", "CLK": "ck"}
-        for name, b in zip(d["inputs"], bits):
-            for rail, level in (("T", b), ("F", 1 - b)):
-                node = "in%d_%s_%s" % (k, name, rail)
-                conn["%s_%s" % (name, rail)] = node
-                if level:
-                    out.append("V%s %s 0 PWL(0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0)" % (
-                        node, node, t_in, t_in + iramp, vdd, t_in_fall, vdd, t_in_fall + iramp))
-                else:
-                    out.append("V%s %s 0 0" % (node, node))
-        for o in d["outputs"]:
-            for rail in ("T", "F"):
-                node = "out%d_%s_%s" % (k, o, rail)
-                conn["%s_%s" % (o, rail)] = node
-                out.append("C%s %s 0 %gp" % (node, node, load_pf))
-        out.append("X%d %s %s" % (k, " ".join(conn[p] for p in d["ports"]), cell))
-        node = conn["%s_T" % d["outputs"][0]]
-        meas.append(".meas tran dly%d TRIG v(ck) VAL=%g RISE=1 TARG v(%s) VAL=%g RISE=1" % (k, thr * vdd, node, thr * vdd))
-    out.append(".tran 1p %.6gn 0 2p" % tstop)
-    out += meas
+           "VPWR vpwr 0 %g" % vdd,
+           "VCK ck 0 %s" % pwl(ck)]
+    conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "CLK": "ck"}
+    for rail, pts in rails.items():
+        node = "in_" + rail.lower()
+        conn[rail] = node
+        out.append("V%s %s 0 %s" % (node, node, pwl(pts)))
+    for o in d["outputs"]:
+        for rail in ("T", "F"):
+            node = node_of("%s_%s" % (o, rail))
+            conn["%s_%s" % (o, rail)] = node
+            out.append("C%s %s 0 %gp" % (node, node, load_pf))
+    missing = [p for p in d["ports"] if p not in conn]
+    if missing:
+        raise Fail("cell %s: ports %s have no bench connection" % (cell, " ".join(missing)))
+    out.append("XDUT %s %s" % (" ".join(conn[p] for p in d["ports"]), cell))
+    out.append(".tran 1p %.6gn 0 %s" % (tstop, TMAX))
+    for k, _, _ in evals:
+        # counting starts a quarter period into period k (CLK low, the rail
+        # precharged low), so RISE=1 is this evaluation's edge
+        td = k * T + T / 4
+        out.append(".meas tran d%d TRIG v(ck) VAL=%g TD=%.6gn RISE=1 TARG v(%s) VAL=%g TD=%.6gn RISE=1"
+                   % (k, h, td, node_of(d["rail"]), h, td))
     out.append(".end")
     return "\n".join(out) + "\n"
 
 
-def run_bench(text, rundir, nvec):
+# Largest time step (ngspice's own control refines the edges).
+TMAX = "2p"
+
+# ngspice lines that fail a run: errors, and an element line it ignores
+# (it reads a bad line with a warning and runs without the element)
+BAD_LINE = re.compile(r"(^|\s)error|could not find|singular matrix|timestep too small|"
+                      r"not a valid|ignored|no such|unknown", re.I)
+
+
+def run_bench(text, rundir, evals, T):
+    """Run the deck in RUNDIR; returns the delay (ns) per measured period."""
+    if shutil.which("ngspice") is None:
+        raise Fail("missing tool: ngspice")
     os.makedirs(rundir, exist_ok=True)
+    for f in ("resim.sp", "resim.log"):
+        if os.path.exists(os.path.join(rundir, f)):
+            os.remove(os.path.join(rundir, f))
     spinit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "ngspice", "spinit")
     with open(spinit) as f:
         init = f.read()
@@ -234,23 +351,33 @@ def run_bench(text, rundir, nvec):
         f.write(init + "\nset num_threads=1\n")
     with open(os.path.join(rundir, "resim.sp"), "w") as f:
         f.write(text)
-    if shutil.which("ngspice") is None:
-        raise Fail("missing tool: ngspice")
-    r = subprocess.run(["ngspice", "-b", "resim.sp"], cwd=rundir, capture_output=True, text=True)
+    env = dict(os.environ, HOME=os.path.abspath(rundir))
+    r = subprocess.run(["ngspice", "-b", "resim.sp"], cwd=rundir, capture_output=True, text=True, env=env)
     log = r.stdout + r.stderr
     with open(os.path.join(rundir, "resim.log"), "w") as f:
         f.write(log)
     if r.returncode != 0:
-        raise Fail("ngspice exit status %d (see %s)" % (r.returncode, rundir))
+        raise Fail("ngspice exit status %d (see %s)" % (r.returncode, os.path.join(rundir, "resim.log")))
     for line in log.splitlines():
-        if re.search(r"(^|\s)error|could not find|singular matrix|timestep too small", line, re.I):
+        if BAD_LINE.search(line):
             raise Fail("ngspice: %s" % line.strip())
+    return read_measurements(log, evals, T)
+
+
+def read_measurements(log, evals, T):
+    """Delay (ns) of each measured period from the ngspice output; an
+    evaluation without its measurement, or whose rail edge falls outside
+    its evaluate phase, fails."""
     vals = []
-    for k in range(nvec):
-        m = re.search(r"^\s*dly%d\s*=\s*([-+0-9.eE]+)" % k, log, re.M)
+    for k, a, b in evals:
+        m = re.search(r"^\s*d%d\s*=\s*([-+0-9.eE]+)\b" % k, log, re.M)
         if not m:
-            raise Fail("ngspice: no measurement dly%d (the rail did not rise)" % k)
-        vals.append(float(m.group(1)) * 1e9)
+            raise Fail("ngspice: no measurement d%d (period %d, %s>%s)" % (k, k, a, b))
+        v = float(m.group(1)) * 1e9
+        if not 0.0 < v < T / 2:
+            raise Fail("period %d (%s>%s): the rail's rise comes %.6g ns after CLK's, outside the evaluate phase"
+                       % (k, a, b, v))
+        vals.append(v)
     return vals
 
 
@@ -266,7 +393,7 @@ def judge(table_ns, measured_ns, rel, abs_ns):
 
 
 def write_report(path, verdict, pairs):
-    os.makedirs(os.path.dirname(path), exist_ok=True)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     tmp = path + ".tmp%d" % os.getpid()
     with open(tmp, "w") as f:
         f.write("verdict: %s\n" % verdict)
@@ -275,7 +402,22 @@ def write_report(path, verdict, pairs):
     os.replace(tmp, path)
 
 
+def remove(path):
+    if os.path.lexists(path):
+        os.remove(path)
+
+
 def main(argv=None):
+    # the old report goes first, before the arguments are checked: a run
+    # that cannot start leaves no stale pass
+    ap0 = argparse.ArgumentParser(add_help=False)
+    for o in ("--report", "--cell", "--corner"):
+        ap0.add_argument(o)
+    a0, _ = ap0.parse_known_args(argv)
+    if a0.report:
+        remove(a0.report)
+    elif a0.cell and a0.corner:
+        remove(build_dir("reports", "G10", "%s__%s.rpt" % (a0.cell, a0.corner)))
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cell", required=True)
     ap.add_argument("--netlist", required=True)
@@ -297,41 +439,50 @@ def main(argv=None):
         m = re.search(r"__([A-Za-z0-9_]+)\.lib$", os.path.basename(a.lib))
         corner = m.group(1) if m else "unknown"
     report = a.report or build_dir("reports", "G10", "%s__%s.rpt" % (a.cell, corner))
+    remove(report)
     rundir = a.rundir or build_dir("run", "resim_%s__%s" % (a.cell, corner))
     pairs = [("cell", a.cell), ("corner", corner), ("netlist", os.path.abspath(a.netlist)),
              ("liberty", os.path.abspath(a.lib))]
-    a.corner = corner
     try:
         if err is not None:
             raise Fail(err)
-        if a.corner not in sp["corners"]:
-            raise Fail("unknown corner '%s'" % a.corner)
+        if corner not in sp["corners"]:
+            raise Fail("unknown corner '%s'" % corner)
         if not os.path.isfile(a.netlist):
             raise Fail("missing netlist %s" % a.netlist)
         name, d = cell_definition(a.cell)
         out = d["outputs"][0]
-        rail = out + "_T"
-        i1, i2, rows = liberty_table(a.lib, a.cell, rail, "rising_edge", "cell_rise")
+        d["rail"] = out + "_T"
+        i1, i2, rows = liberty_table(a.lib, a.cell, d["rail"], "rising_edge", "cell_rise")
         slew, load = i1[ARC_I], i2[ARC_J]
         table = rows[ARC_I][ARC_J]
-        vecs = [(bits, outs) for bits, outs in d["vectors"] if outs[0] == 1]
-        if not vecs:
-            raise Fail("cell %s: no vector raises %s" % (a.cell, rail))
-        text = deck(a.cell, d, a.netlist, a.corner, sp, slew, load, vecs)
-        vals = run_bench(text, rundir, len(vecs))
-        meas = max(vals)
+        names = ["".join(map(str, bits)) for bits, _ in d["vectors"]]
+        raises = [outs[0] == 1 for _, outs in d["vectors"]]
+        seq = stream(len(d["vectors"]))
+        evals = measured(seq, raises)
+        ev = [(k, names[x], names[y]) for k, x, y in evals]
+        if not ev:
+            raise Fail("cell %s: no evaluation of the stream raises %s" % (a.cell, d["rail"]))
+        tm = timing(sp, corner, slew)
+        text = deck(a.cell, d, a.netlist, corner, sp, slew, load, seq, evals, lambda p: "out_" + p.lower())
+        vals = run_bench(text, rundir, ev, tm["T"])
+        meas = worst_over_evaluations(vals)
         rel = sp["liberty"]["resim_tol_rel"]
         tol = sp["liberty"]["resim_tol_abs_ns"]
         ok = judge(table, meas, rel, tol)
-        pairs += [("arc", "CLK->%s rising_edge cell_rise" % rail), ("clk_transition_ns", slew),
-                  ("load_pf", load), ("vectors", " ".join("".join(map(str, b)) for b, _ in vecs)),
-                  ("per_vector_ns", " ".join("%.6f" % v for v in vals)),
-                  ("table_ns", "%.6f" % table), ("resim_ns", "%.6f" % meas),
+        pairs += [("arc", "CLK->%s rising_edge cell_rise" % d["rail"]), ("clk_transition_ns", slew),
+                  ("load_pf", load), ("period_ns", tm["T"]), ("input_lead_ns", tm["lead"]),
+                  ("input_slew_ns", sp["functional"]["input_slew_ns"]), ("warmup_periods", WARMUP),
+                  ("vectors", len(names)), ("stream", " ".join(names[x] for x in seq)),
+                  ("evaluations", len(vals))]
+        pairs += [("eval_%d" % k, "%s>%s %.6f" % (x, y, v)) for (k, x, y), v in zip(ev, vals)]
+        pairs += [("table_ns", "%.6f" % table), ("resim_ns", "%.6f" % meas),
                   ("diff_ns", "%.6f" % abs(meas - table)), ("allowed_ns", "%.6f" % allowed(table, rel, tol))]
         write_report(report, "pass" if ok else "fail", pairs)
         return 0 if ok else 1
-    except Fail as e:
-        write_report(report, "fail", pairs + [("error", str(e))])
+    except Exception as e:   # noqa: BLE001 (a crash is a failed gate with its report)
+        msg = str(e) if isinstance(e, Fail) else "%s: %s" % (type(e).__name__, e)
+        write_report(report, "fail", pairs + [("error", "cell %s: %s" % (a.cell, msg))])
         return 1
 
 

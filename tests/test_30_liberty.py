@@ -322,25 +322,54 @@ def test_d5_halved_delay_fails_g8_and_g10(lib, tmp_path):
 
 # --- G10 ------------------------------------------------------------------------
 
-def resim_run(lib, tmp_path, libfile, corner=None, tag="g10"):
+def resim_run(lib, tmp_path, libfile, corner=None, tag="g10", netlist=indep.NETLIST, env=None):
     rep = tmp_path / (tag + ".rpt")
-    cmd = [sys.executable, RESIM, "--cell", "dpl_nand2_1", "--netlist", indep.NETLIST,
+    cmd = [sys.executable, RESIM, "--cell", "dpl_nand2_1", "--netlist", str(netlist),
            "--lib", str(libfile), "--report", str(rep), "--rundir", str(tmp_path / ("run_" + tag))]
     if corner:
         cmd += ["--corner", corner]
-    r = subprocess.run(cmd, capture_output=True, text=True, env=lib["env"])
+    r = subprocess.run(cmd, capture_output=True, text=True, env=env or lib["env"])
     rp = indep.read_report(str(rep))
     assert r.returncode == (0 if rp["verdict"] == "pass" else 1), (r.returncode, rp)
     return rp
 
 
+def evaluations(rp):
+    """The eval_<period> lines of a G10 report: {period: (pair, ns)}."""
+    out = {}
+    for k, v in rp.items():
+        if k.startswith("eval_"):
+            pair, ns = v.split()
+            out[int(k[len("eval_"):])] = (pair, float(ns))
+    return out
+
+
 @pytest.mark.parametrize("corner", CI)
 def test_g10_resim_passes(lib, tmp_path, corner):
-    """Without --corner the corner is the one the library names."""
-    rp = resim_run(lib, tmp_path, lib["merged"][corner])
-    assert rp["verdict"] == "pass" and rp["corner"] == corner, rp
+    """Without --corner the corner is the one the library names. The report
+    holds every measured evaluation of the stream (every evaluation from
+    period WARMUP on whose vector, 11, raises X_T: one per ordered pair
+    ending in 11), and its figure is their largest. ngspice leaves HOME
+    untouched (HOME here is an empty folder)."""
+    home = tmp_path / "home"
+    home.mkdir()
+    rp = resim_run(lib, tmp_path, lib["merged"][corner], env=dict(lib["env"], HOME=str(home)))
+    assert list(home.iterdir()) == []
+    assert "error" not in rp, rp
+    assert rp["corner"] == corner and rp["warmup_periods"] == str(resim.WARMUP)
+    assert float(rp["period_ns"]) == SPEC["functional"]["period_ns"][corner]
+    assert float(rp["clk_transition_ns"]) == SPEC["liberty"]["index_1_transition_ns"][resim.ARC_I]
+    assert float(rp["load_pf"]) == SPEC["liberty"]["index_2_load_pf_drive1"][resim.ARC_J]
+    ev = evaluations(rp)
+    assert sorted(p for p, _ in ev.values()) == ["00>11", "01>11", "10>11", "11>11"], ev
+    assert min(ev) >= resim.WARMUP and int(rp["evaluations"]) == len(ev)
+    seq = rp["stream"].split()
+    assert int(rp["vectors"]) == len(set(seq)) == 4
+    assert all(seq[k] == "11" and "%s>%s" % (seq[k - 1], seq[k]) == p for k, (p, _) in ev.items())
+    assert float(rp["resim_ns"]) == pytest.approx(max(v for _, v in ev.values()), abs=1e-6)
     t = read(lib["merged"][corner])
     assert float(rp["table_ns"]) == pytest.approx(table(t, "X_T", "rising_edge", "cell_rise")[resim.ARC_I][resim.ARC_J], abs=1e-6)
+    assert rp["verdict"] == "pass", rp
 
 
 @pytest.mark.parametrize("side", [+1, -1])
@@ -357,6 +386,7 @@ def test_g10_just_past_each_side_fails(lib, tmp_path, side):
         txt, _, _ = replace_entry(base, "X_T", "rising_edge", "cell_rise", resim.ARC_I, resim.ARC_J, lambda v: tab)
         rp = resim_run(lib, tmp_path, write(tmp_path / "e.lib", txt), TT, "e%s" % f)
         assert rp["verdict"] == want, (f, rp)
+        assert "error" not in rp and float(rp["resim_ns"]) == pytest.approx(meas, abs=1e-6)
 
 
 @pytest.mark.parametrize("table_ns", [0.3, 0.02])   # 5 % larger / 2 ps larger
@@ -371,23 +401,181 @@ def test_g10_tolerance_each_side(table_ns):
 
 def test_g10_missing_or_garbled_input_fails(lib, tmp_path):
     t = read(lib["merged"][TT])
+    rows = table(t, "X_T", "rising_edge", "cell_rise")
+    first = ", ".join("%.10f" % v for v in rows[0])
+    assert first in t
     for name, text, corner in (
             ("none", None, TT),
             ("garbled", t.replace('cell_rise ("axle_del_5x5_x1")', "cell_rise (", 1), TT),
             ("short", t[: len(t) // 2], TT),
-            ("nocorner", t.replace('library ("axle__%s")' % TT, 'library ("axle__nokit")', 1), None)):
+            ("nocorner", t.replace('library ("axle__%s")' % TT, 'library ("axle__nokit")', 1), None),
+            ("notanumber", t.replace(first, first.replace(",", ", x", 1), 1), TT),
+            ("shortrow", t.replace(first, first.rsplit(",", 1)[0], 1), TT),
+            ("notable", t.replace('cell_rise ("axle_del_5x5_x1")', 'cell_riser ("axle_del_5x5_x1")', 1), TT)):
         path = tmp_path / (name + ".lib")
         if text is not None:
             write(path, text)
         rp = resim_run(lib, tmp_path, path, corner, name)
-        assert rp["verdict"] == "fail" and "error" in rp, (name, rp)
-    # a missing netlist
-    rep = tmp_path / "nonet.rpt"
-    r = subprocess.run([sys.executable, RESIM, "--cell", "dpl_nand2_1", "--netlist", str(tmp_path / "none.spice"),
-                        "--lib", str(lib["merged"][TT]), "--report", str(rep)],
+        assert rp["verdict"] == "fail" and "error" in rp and "dpl_nand2_1" in rp["error"], (name, rp)
+        assert "\n" not in rp["error"]
+    # a missing netlist, a netlist without the cell, and one with an element
+    # line ngspice ignores (a capacitor without its value)
+    net = read(indep.NETLIST)
+    for name, text, want in (
+            ("nonet", None, "netlist"),
+            ("nocell", net.replace(".subckt dpl_nand2_1 ", ".subckt dpl_nand2_9 ", 1).replace(".ends dpl_nand2_1", ".ends"), "ngspice"),
+            ("badline", net.replace(".ends dpl_nand2_1", "Cbad X_T VGND\n.ends dpl_nand2_1", 1), "ngspice")):
+        path = tmp_path / (name + ".spice")
+        if text is not None:
+            write(path, text)
+        rp = resim_run(lib, tmp_path, lib["merged"][TT], TT, name, netlist=path)
+        assert rp["verdict"] == "fail" and want in rp["error"], (name, rp)
+
+
+def test_g10_stale_report_is_gone(lib, tmp_path):
+    """A report left by an earlier run is deleted before anything is checked:
+    a run that cannot start (an argument missing) leaves no report, and one
+    without ngspice on PATH writes a failed one."""
+    rep = tmp_path / "stale.rpt"
+    stale = "verdict: pass\ntable_ns: 0.2\nresim_ns: 0.2\n"
+    write(rep, stale)
+    r = subprocess.run([sys.executable, RESIM, "--cell", "dpl_nand2_1", "--report", str(rep)],
                        capture_output=True, text=True, env=lib["env"])
+    assert r.returncode != 0 and not rep.exists()
+    write(rep, stale)
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for tool in ("tclsh",):
+        os.symlink(shutil.which(tool), bindir / tool)
+    r = subprocess.run([sys.executable, RESIM, "--cell", "dpl_nand2_1", "--netlist", indep.NETLIST,
+                        "--lib", str(lib["merged"][TT]), "--corner", TT, "--report", str(rep),
+                        "--rundir", str(tmp_path / "run")],
+                       capture_output=True, text=True, env=dict(lib["env"], PATH=str(bindir)))
     rp = indep.read_report(str(rep))
-    assert r.returncode == 1 and rp["verdict"] == "fail" and "netlist" in rp["error"], rp
+    assert r.returncode == 1 and rp["verdict"] == "fail" and "ngspice" in rp["error"], rp
+
+
+# the reduction and the stream, on made-up values (no simulation)
+
+@pytest.mark.parametrize("vals", [[0.19, 0.21, 0.2], [0.21, 0.2, 0.19], [0.2, 0.19, 0.21]])
+def test_g10_figure_is_the_largest_evaluation(vals):
+    """Unequal delays in each order: the figure is the largest (the table
+    holds the worst over vectors), never the least."""
+    assert resim.worst_over_evaluations(vals) == 0.21
+    assert resim.worst_over_evaluations(iter(vals)) == 0.21
+    with pytest.raises(resim.Fail):
+        resim.worst_over_evaluations([])
+
+
+@pytest.mark.parametrize("n", [1, 2, 4, 8])
+def test_g10_stream_holds_every_pair_after_warmup(n):
+    seq = resim.stream(n)
+    assert len(seq) == n * n + resim.WARMUP
+    pairs = [(seq[k - 1], seq[k]) for k in range(resim.WARMUP, len(seq))]
+    assert sorted(pairs) == [(a, b) for a in range(n) for b in range(n)]
+    # the warm-up periods are the stream's own (its closed walk continued)
+    assert all(0 <= x < n for x in seq)
+
+
+def test_g10_measured_periods_skip_warmup():
+    seq = [3, 3, 0, 3, 1, 3]
+    raises = [False, False, False, True]
+    assert resim.measured(seq, raises) == [(3, 0, 3), (5, 1, 3)]
+    assert resim.measured(seq, raises, 0)[0] == (0, 3, 3)
+
+
+def test_g10_measurement_lines():
+    """Each measured evaluation needs its own .meas line, with a value inside
+    its evaluate phase; a missing or failed one fails."""
+    ev = [(3, "00", "11"), (4, "11", "11")]
+    log = "d3                  =  1.913218e-10 targ=  1.4e-08 trig=  1.4e-08\n" \
+          "d4                  =  1.902564e-10 targ=  1.8e-08 trig=  1.8e-08\n"
+    assert resim.read_measurements(log, ev, 4.0) == pytest.approx([0.1913218, 0.1902564])
+    for bad in (log.splitlines()[0], log.replace("d4                  =  1.902564e-10", "d4 = failed"),
+                log.replace("1.902564e-10", "2.1e-09"), log.replace("1.902564e-10", "-1e-12")):
+        with pytest.raises(resim.Fail):
+            resim.read_measurements(bad, ev, 4.0)
+
+
+def test_g10_stream_timing_from_spec(tmp_path):
+    """The deck's CLK and input rail corners follow section 7: CLK's 50 %
+    points at kT + T/2 and (k+1)T, the high rail's at input_lead_ns before
+    CLK's rising one; a CLK ramp longer than half the period cannot run."""
+    name, d = resim.cell_definition("dpl_nand2_1")
+    d["rail"] = "X_T"
+    seq = resim.stream(4)
+    ev = resim.measured(seq, [o[0] == 1 for _, o in d["vectors"]])
+    s = SPEC["liberty"]["index_1_transition_ns"][resim.ARC_I]
+    text = resim.deck("dpl_nand2_1", d, indep.NETLIST, TT, SPEC, s, 0.0016, seq, ev, lambda p: "o_" + p.lower())
+    T = SPEC["functional"]["period_ns"][TT]
+    vdd = SPEC["corners"][TT]["vdd"]
+    frac = (SPEC["liberty"]["slew_upper_pct"] - SPEC["liberty"]["slew_lower_pct"]) / 100.0
+    R, Ri = s / frac, SPEC["functional"]["input_slew_ns"] / frac
+    lead = SPEC["functional"]["input_lead_ns"]
+
+    def points(src):
+        line = [l for l in text.splitlines() if l.startswith(src + " ")][0]
+        return [(float(a), float(b)) for a, b in re.findall(r"([-0-9.e+]+)n ([-0-9.e+]+)", line)]
+    ck = points("VCK")
+    assert len(ck) == 1 + 4 * len(seq)
+    for k in range(len(seq)):
+        (a, va), (b, vb) = ck[1 + 4 * k], ck[2 + 4 * k]
+        assert (a + b) / 2 == pytest.approx(k * T + T / 2) and b - a == pytest.approx(R) and (va, vb) == (0, vdd)
+        (a, va), (b, vb) = ck[3 + 4 * k], ck[4 + 4 * k]
+        assert (a + b) / 2 == pytest.approx((k + 1) * T) and (va, vb) == (vdd, 0)
+    at = points("Vin_a_t")
+    ones = [k for k, x in enumerate(seq) if d["vectors"][x][0][0] == 1]
+    assert len(at) == 1 + 4 * len(ones)
+    for n, k in enumerate(ones):
+        (a, _), (b, _) = at[1 + 4 * n], at[2 + 4 * n]
+        assert (a + b) / 2 == pytest.approx(k * T + T / 2 - lead) and b - a == pytest.approx(Ri)
+    assert len([l for l in text.splitlines() if l.startswith(".meas")]) == len(ev)
+    with pytest.raises(resim.Fail):
+        resim.timing(SPEC, TT, 0.6 * T / 2 + 0.01)
+    with pytest.raises(resim.Fail):
+        resim.timing(SPEC, "ss_100C_1v60", s)
+
+
+TINY = "* home\nv1 a 0 1\nr1 a 0 1k\n.tran 1n 10n\n.meas tran d3 AVG i(v1) FROM=0 TO=10n\n.end\n"
+
+
+def home_spy(monkeypatch, module):
+    """Record the environment of each subprocess.run of MODULE."""
+    seen = []
+    real = subprocess.run
+
+    def run(cmd, *a, **kw):
+        seen.append((cmd, kw.get("env"), kw.get("cwd")))
+        return real(cmd, *a, **kw)
+    monkeypatch.setattr(module.subprocess, "run", run)
+    return seen
+
+
+def test_indep_ngspice_home_is_its_run_folder(tmp_path, monkeypatch):
+    """The tests' own benches run ngspice with HOME set to the run folder,
+    and leave the caller's HOME untouched."""
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    seen = home_spy(monkeypatch, indep)
+    log = indep.ngspice(TINY, str(tmp_path / "run"))
+    assert "d3" in indep.meas_values(log)
+    assert list(home.iterdir()) == []
+    ng = [(env, cwd) for cmd, env, cwd in seen if cmd[0] == "ngspice"]
+    assert ng and all(env and env["HOME"] == os.path.abspath(cwd) for env, cwd in ng), ng
+
+
+def test_g10_ngspice_home_is_its_run_folder(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    seen = home_spy(monkeypatch, resim)
+    run = tmp_path / "run"
+    with pytest.raises(resim.Fail):      # the tiny deck's d3 is no delay in an evaluate phase
+        resim.run_bench(TINY, str(run), [(3, "00", "11")], 4.0)
+    assert (run / "resim.log").exists() and list(home.iterdir()) == []
+    ng = [(env, cwd) for cmd, env, cwd in seen if cmd[0] == "ngspice"]
+    assert ng and all(env and env["HOME"] == os.path.abspath(cwd) for env, cwd in ng), ng
 
 
 # --- G9 -------------------------------------------------------------------------
@@ -545,10 +733,16 @@ def test_internal_power_matches_independent(lib, indep_points, ij, corner):
             assert abs(got - want) <= max(0.03 * abs(want), 0.0005), (rail, name, got, want)
 
 
-def test_pin_capacitance_matches_independent(lib, indep_points, tmp_path):
+def test_pin_capacitance_matches_independent(lib, tmp_path):
+    """Input rails and CLK at the middle grid point, where the Liberty's pin
+    capacitance is taken (the window of an input rail's charge ends at
+    CLK's rise start, so it depends on the CLK transition)."""
     t = read(piece(lib))
     vdd = SPEC["corners"][TT]["vdd"]
-    m = indep_points[(TT,) + POINTS[0]]
+    mid1 = len(SPEC["liberty"]["index_1_transition_ns"]) // 2
+    mid2 = len(SPEC["liberty"]["index_2_load_pf_drive1"]) // 2
+    m = indep.point(TT, SPEC["liberty"]["index_1_transition_ns"][mid1],
+                    SPEC["liberty"]["index_2_load_pf_drive1"][mid2], str(tmp_path / "mid"))
     for name in ("A", "B"):
         for r in ("T", "F"):
             pin = "%s_%s" % (name, r)
@@ -566,11 +760,12 @@ def test_pin_capacitance_matches_independent(lib, indep_points, tmp_path):
 
 @pytest.mark.parametrize("corner", CI)
 def test_leakage_matches_independent(lib, tmp_path, corner):
-    """Each leakage_power entry and cell_leakage_power against DC operating
-    points of the independent bench (latch state set by .nodeset). At
-    ss_n40C_1v60 a plain `op` lands on the metastable state of the sense
-    pair (some uA) for three of the four vectors: the figures differ by
-    five orders of magnitude."""
+    """Each leakage_power entry and cell_leakage_power against the settled
+    phases of the independent bench's clocked run (the specification,
+    section 6): CLK high at the end of an evaluate phase after two full
+    periods, CLK low at the end of a hold with CLK and inputs low. A CLK-high
+    figure from the metastable state of the sense pair (some uA, which a
+    plain `op` finds at ss_n40C_1v60) differs by orders of magnitude."""
     t = read(piece(lib, corner))
     want = indep.leakage(corner, str(tmp_path / "leak"))
     got = {}

@@ -4,8 +4,10 @@ test_40_func.py and test_45_balance.py.
 Written apart from tcl/char.tcl, tcl/func.tcl and tcl/balance.tcl: each
 bench here is one ngspice batch deck holding one copy of the cell per
 experiment (own supplies per copy), measured with .meas lines (TRIG/TARG,
-INTEG) or printed operating points. The Tcl code measures its own wrdata
-waveforms instead.
+INTEG, AVG, FIND). The Tcl code measures its own wrdata waveforms instead.
+The Liberty benches (point, clk_charge, leakage) measure in the clocked
+steady state of the specification, section 6 (see Clock below). ngspice
+runs with HOME set to its run folder.
 """
 import json
 import os
@@ -68,6 +70,9 @@ def write_wrdata(path, cols):
 # --- running ngspice ---------------------------------------------------------
 
 def ngspice(deck, rundir):
+    """Run DECK in batch mode in RUNDIR, with HOME set to RUNDIR (nothing of
+    the run lands outside it); returns the output. Fails on a non-zero exit,
+    an error line or an element line ngspice ignores."""
     os.makedirs(rundir, exist_ok=True)
     spinit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "ngspice", "spinit")
     shutil.copy(spinit, os.path.join(rundir, ".spiceinit"))
@@ -75,13 +80,15 @@ def ngspice(deck, rundir):
         f.write("\nset num_threads=1\n")
     with open(os.path.join(rundir, "deck.sp"), "w") as f:
         f.write(deck)
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True, text=True)
+    env = dict(os.environ, HOME=os.path.abspath(rundir))
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True, text=True, env=env)
     log = r.stdout + r.stderr
     with open(os.path.join(rundir, "log.txt"), "w") as f:
         f.write(log)
     assert r.returncode == 0, "ngspice failed in %s" % rundir
     for line in log.splitlines():
-        assert not re.search(r"(^|\s)error|could not find|singular|timestep too small", line, re.I), line
+        assert not re.search(r"(^|\s)error|could not find|singular|timestep too small|not a valid|ignored",
+                             line, re.I), line
     return log
 
 
@@ -90,6 +97,13 @@ def meas_values(log):
     for m in re.finditer(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)", log, re.M):
         out[m.group(1)] = float(m.group(2))
     return out
+
+
+def need(m, names, rundir):
+    """The measurements NAMES of M; a missing one fails (one line)."""
+    for n in names:
+        assert n in m, "no measurement %s in %s" % (n, rundir)
+    return [m[n] for n in names]
 
 
 def header(corner, netlist):
@@ -103,159 +117,286 @@ def header(corner, netlist):
 
 
 def pwl(points):
-    return "PWL(" + " ".join("%.6gn %.6g" % p for p in points) + ")"
+    return "PWL(" + " ".join("%.9gn %.6g" % p for p in points) + ")"
+
+
+# --- the clocked steady state ----------------------------------------------------
+#
+# Every bench below drives each copy of the cell with the same vector in
+# every clock period (the stimulus of the specification, section 7: CLK with
+# 50 % duty, each input's high rail rising input_lead_ns before CLK's rising
+# 50 % point and falling at its falling one, input ramps of input_slew_ns)
+# and measures in period WARMUP, after WARMUP full periods of that stimulus
+# (the specification, section 6: never the first evaluation after the DC
+# operating point).
+#
+# Period k spans [2kH, 2(k+1)H]: CLK low, its rising 50 % point at 2kH + H,
+# its falling one at 2(k+1)H; each CLK edge a linear ramp R = slew / (slew
+# fraction) centred on its 50 % point. H is half the corner's functional
+# period, lengthened to R + T/4 when the ramp is longer than T/4 (so that
+# CLK rests at 0 and at VDD for at least T/4 in every phase: at 1.5 ns a
+# ramp is 2.5 ns, longer than half the 4 ns period at tt).
+
+WARMUP = 2
+
+
+class Clock:
+    def __init__(self, corner, clk_slew):
+        sp = spec()
+        frac = (sp["liberty"]["slew_upper_pct"] - sp["liberty"]["slew_lower_pct"]) / 100.0
+        self.vdd = sp["corners"][corner]["vdd"]
+        self.T = sp["functional"]["period_ns"][corner]
+        self.R = clk_slew / frac
+        self.Ri = sp["functional"]["input_slew_ns"] / frac
+        self.lead = sp["functional"]["input_lead_ns"]
+        self.H = max(self.T / 2.0, self.R + self.T / 4.0)
+
+    def rise50(self, k):
+        return 2 * k * self.H + self.H
+
+    def fall50(self, k):
+        return 2 * (k + 1) * self.H
+
+    def ck_points(self, n):
+        R, v = self.R, self.vdd
+        pts = [(0, 0)]
+        for k in range(n):
+            pts += [(self.rise50(k) - R / 2, 0), (self.rise50(k) + R / 2, v),
+                    (self.fall50(k) - R / 2, v), (self.fall50(k) + R / 2, 0)]
+        return pts
+
+    def in_rise50(self, k, setup=None):
+        """An input rail's rising 50 % point in period k: input_lead_ns (or
+        SETUP ns) before CLK's rising 50 % point."""
+        return self.rise50(k) - (self.lead if setup is None else setup)
+
+    def rail_points(self, n, setup=None):
+        """A high input rail in each of n periods (return-to-zero)."""
+        Ri, v = self.Ri, self.vdd
+        pts = [(0, 0)]
+        for k in range(n):
+            ti = self.in_rise50(k, setup)
+            pts += [(ti - Ri / 2, 0), (ti + Ri / 2, v), (self.fall50(k) - Ri / 2, v), (self.fall50(k) + Ri / 2, 0)]
+        return pts
 
 
 # --- one table point: every vector, both edges ---------------------------------
 
 def point(corner, clk_slew, load_pf, rundir, netlist=NETLIST, late=None):
-    """Measure each vector in its own copy of the cell.
+    """Measure each vector in its own copy of the cell, in period WARMUP of a
+    clocked run of that vector.
 
-    late: optional (rail, setup_ns): that rail's 50 % point moved to setup_ns
-    before CLK's 50 % point (vectors that raise the rail only).
-    Returns {vector: {win, dr, tr, df, tf, e_eval_pj, e_pre_pj, q_<rail>}}.
+    late: optional (rail, setup_ns): that rail's 50 % point at setup_ns
+    before CLK's 50 % point in every period (vectors that raise the rail
+    only).
+    Returns {vector: {win, dr, tr, df, tf, e_eval_pj, e_pre_pj, q_<rail>}}:
+    delays CLK 50 % to rail 50 % and slews 20-80 % (ns) of the winning rail
+    on the evaluate (r) and precharge (f) edges; energies VDD times the
+    supply charge from CLK's rise start to its fall start (evaluate) and from
+    there to the next rise start (precharge), in pJ; q_<rail>: the charge
+    (C) drawn from a high input rail's source from its rise start over its
+    ramp and then up to CLK's rise start, at most a quarter of the half
+    period H further (the charge the rail's gates draw while the cell
+    evaluates is CLK's); 0 for a low rail.
     """
     sp = spec()
-    vdd = sp["corners"][corner]["vdd"]
+    ck = Clock(corner, clk_slew)
+    vdd, H, R, Ri = ck.vdd, ck.H, ck.R, ck.Ri
     lo = sp["liberty"]["slew_lower_pct"] / 100.0
     hi = sp["liberty"]["slew_upper_pct"] / 100.0
-    half = sp["functional"]["period_ns"][corner] / 2.0
-    ramp = clk_slew / (hi - lo)
-    iramp = sp["functional"]["input_slew_ns"] / (hi - lo)
-    t_r = half
-    t_f = 2 * half + ramp
-    t_in = 0.5 * half
-    t_in_fall = t_f + 0.5 * ramp
-    tstop = 3 * half + 2 * ramp
+    h = sp["liberty"]["delay_threshold_pct"] / 100.0 * vdd
+    k = WARMUP
+    r0, f0, r1 = ck.rise50(k) - R / 2, ck.fall50(k) - R / 2, ck.rise50(k + 1) - R / 2
+    tstop = r1 + 0.01
     lines = header(corner, netlist)
-    lines.append("vck ck 0 " + pwl([(0, 0), (t_r, 0), (t_r + ramp, vdd), (t_f, vdd), (t_f + ramp, 0)]))
+    lines.append("vck ck 0 " + pwl(ck.ck_points(k + 2)))
     meas = []
     vecs = VECTORS
     if late:
         rail = late[0]
         vecs = [v for v in VECTORS if v[INPUTS.index(rail[0])] == (1 if rail.endswith("_T") else 0)]
-    for k, bits in enumerate(vecs):
+    for n, bits in enumerate(vecs):
         conn = {"CLK": "ck", "VGND": "0", "VNB": "0"}
-        lines.append("vdd%d p%d 0 %g" % (k, k, vdd))
-        conn["VPWR"] = conn["VPB"] = "p%d" % k
+        lines.append("vdd%d p%d 0 %g" % (n, n, vdd))
+        conn["VPWR"] = conn["VPB"] = "p%d" % n
+        qwin = {}
         for name, b in zip(INPUTS, bits):
             for r, lev in (("T", b), ("F", 1 - b)):
-                node = ("i%d%s%s" % (k, name, r)).lower()
+                node = ("i%d%s%s" % (n, name, r)).lower()
                 conn["%s_%s" % (name, r)] = node
                 if lev:
-                    t0 = t_in
-                    if late and late[0] == "%s_%s" % (name, r):
-                        t0 = (t_r + 0.5 * ramp) - late[1] - 0.5 * iramp
-                    lines.append("v%s %s 0 %s" % (node, node, pwl([(0, 0), (t0, 0), (t0 + iramp, vdd),
-                                                                    (t_in_fall, vdd), (t_in_fall + iramp, 0)])))
+                    setup = late[1] if late and late[0] == "%s_%s" % (name, r) else None
+                    lines.append("v%s %s 0 %s" % (node, node, pwl(ck.rail_points(k + 2, setup))))
+                    t0 = ck.in_rise50(k, setup) - Ri / 2
+                    qwin[node] = (t0, max(t0 + Ri, min(t0 + Ri + 0.25 * H, r0)))
                 else:
                     lines.append("v%s %s 0 0" % (node, node))
         for r in ("T", "F"):
-            conn["X_%s" % r] = "o%d%s" % (k, r.lower())
-            lines.append("c%d%s o%d%s 0 %gp" % (k, r.lower(), k, r.lower(), load_pf))
-        lines.append("x%d %s %s" % (k, " ".join(conn[p] for p in PORTS), CELL))
-        win = "o%d%s" % (k, "t" if func(bits) else "f")
-        h = 0.5 * vdd
+            conn["X_%s" % r] = "o%d%s" % (n, r.lower())
+            lines.append("c%d%s o%d%s 0 %gp" % (n, r.lower(), n, r.lower(), load_pf))
+        lines.append("x%d %s %s" % (n, " ".join(conn[p] for p in PORTS), CELL))
+        win = "o%d%s" % (n, "t" if func(bits) else "f")
+        # counting from mid-precharge (rail low) for the evaluate edge and
+        # from mid-evaluate (rail high) for the precharge edge
+        tdr = ck.rise50(k) - H / 2
+        tdf = ck.fall50(k) - H / 2
         meas += [
-            ".meas tran dr%d TRIG v(ck) VAL=%g RISE=1 TARG v(%s) VAL=%g RISE=1" % (k, h, win, h),
-            ".meas tran tr%d TRIG v(%s) VAL=%g RISE=1 TARG v(%s) VAL=%g RISE=1" % (k, win, lo * vdd, win, hi * vdd),
-            ".meas tran df%d TRIG v(ck) VAL=%g FALL=1 TARG v(%s) VAL=%g FALL=1" % (k, h, win, h),
-            ".meas tran tf%d TRIG v(%s) VAL=%g FALL=1 TARG v(%s) VAL=%g FALL=1" % (k, win, hi * vdd, win, lo * vdd),
-            ".meas tran qe%d INTEG i(vdd%d) FROM=%gn TO=%gn" % (k, k, t_r, t_f),
-            ".meas tran qp%d INTEG i(vdd%d) FROM=%gn TO=%gn" % (k, k, t_f, tstop),
-            ".meas tran qck%d INTEG i(vck) FROM=0 TO=1p" % k,
+            ".meas tran dr%d TRIG v(ck) VAL=%g TD=%gn RISE=1 TARG v(%s) VAL=%g TD=%gn RISE=1" % (n, h, tdr, win, h, tdr),
+            ".meas tran tr%d TRIG v(%s) VAL=%g TD=%gn RISE=1 TARG v(%s) VAL=%g TD=%gn RISE=1"
+            % (n, win, lo * vdd, tdr, win, hi * vdd, tdr),
+            ".meas tran df%d TRIG v(ck) VAL=%g TD=%gn FALL=1 TARG v(%s) VAL=%g TD=%gn FALL=1" % (n, h, tdf, win, h, tdf),
+            ".meas tran tf%d TRIG v(%s) VAL=%g TD=%gn FALL=1 TARG v(%s) VAL=%g TD=%gn FALL=1"
+            % (n, win, hi * vdd, tdf, win, lo * vdd, tdf),
+            ".meas tran qe%d INTEG i(vdd%d) FROM=%gn TO=%gn" % (n, n, r0, f0),
+            ".meas tran qp%d INTEG i(vdd%d) FROM=%gn TO=%gn" % (n, n, f0, r1),
         ]
-        for name in INPUTS:
-            for r in ("T", "F"):
-                node = ("i%d%s%s" % (k, name, r)).lower()
-                meas.append(".meas tran q%s INTEG i(v%s) FROM=%gn TO=%gn" % (node, node, t_in, t_in + iramp + 0.25 * half))
+        for node, (a, b) in qwin.items():
+            meas.append(".meas tran q%s INTEG i(v%s) FROM=%gn TO=%gn" % (node, node, a, b))
     lines.append(".tran 1p %.6gn 0 2p" % tstop)
     lines += meas
     lines.append(".end")
     log = ngspice("\n".join(lines) + "\n", rundir)
     m = meas_values(log)
     out = {}
-    for k, bits in enumerate(vecs):
+    for n, bits in enumerate(vecs):
         key = "".join(map(str, bits))
         d = {"win": "X_T" if func(bits) else "X_F"}
         for q in ("dr", "tr", "df", "tf"):
-            assert "%s%d" % (q, k) in m, "no measurement %s%d in %s" % (q, k, rundir)
-            d[q] = m["%s%d" % (q, k)] * 1e9
-        d["e_eval_pj"] = -m["qe%d" % k] * vdd * 1e12
-        d["e_pre_pj"] = -m["qp%d" % k] * vdd * 1e12
-        for name in INPUTS:
-            for r in ("T", "F"):
-                node = ("i%d%s%s" % (k, name, r)).lower()
-                d["q_%s_%s" % (name, r)] = -m.get("q" + node, 0.0)
+            d[q] = need(m, ["%s%d" % (q, n)], rundir)[0] * 1e9
+        qe, qp = need(m, ["qe%d" % n, "qp%d" % n], rundir)
+        d["e_eval_pj"] = -qe * vdd * 1e12
+        d["e_pre_pj"] = -qp * vdd * 1e12
+        for name, b in zip(INPUTS, bits):
+            for r, lev in (("T", b), ("F", 1 - b)):
+                node = ("i%d%s%s" % (n, name, r)).lower()
+                d["q_%s_%s" % (name, r)] = -need(m, ["q" + node], rundir)[0] if lev else 0.0
         out[key] = d
     return out
 
 
 def clk_charge(corner, clk_slew, load_pf, rundir, netlist=NETLIST):
-    """Charge (C) from the CLK source during its rise, one copy, vector 11."""
-    sp = spec()
-    vdd = sp["corners"][corner]["vdd"]
-    half = sp["functional"]["period_ns"][corner] / 2.0
-    frac = (sp["liberty"]["slew_upper_pct"] - sp["liberty"]["slew_lower_pct"]) / 100.0
-    ramp = clk_slew / frac
+    """Charge (C) from the CLK source during its rise in period WARMUP (from
+    the rise start, for the ramp plus half the half period H), one copy,
+    vector 11."""
+    ck = Clock(corner, clk_slew)
+    k = WARMUP
+    a = ck.rise50(k) - ck.R / 2
+    b = a + ck.R + 0.5 * ck.H
     lines = header(corner, netlist)
-    lines += ["vp p 0 %g" % vdd,
-              "vck ck 0 " + pwl([(0, 0), (half, 0), (half + ramp, vdd)]),
-              "va a 0 " + pwl([(0, 0), (0.25 * half, 0), (0.3 * half, vdd)]),
+    lines += ["vp p 0 %g" % ck.vdd,
+              "vck ck 0 " + pwl(ck.ck_points(k + 1)),
+              "va a 0 " + pwl(ck.rail_points(k + 1)),
               "xd a 0 a 0 ck 0 0 p p ot of %s" % CELL,
               "cot ot 0 %gp" % load_pf, "cof of 0 %gp" % load_pf,
-              ".tran 1p %.6gn 0 2p" % (1.5 * half + ramp),
-              ".meas tran qck INTEG i(vck) FROM=%gn TO=%gn" % (half, 1.5 * half + ramp),
+              ".tran 1p %.6gn 0 2p" % (b + 0.01),
+              ".meas tran qck INTEG i(vck) FROM=%gn TO=%gn" % (a, b),
               ".end"]
+    rundir = str(rundir)
     m = meas_values(ngspice("\n".join(lines) + "\n", rundir))
-    return -m["qck"]
+    return -need(m, ["qck"], rundir)[0]
 
 
-def leakage(corner, rundir, netlist=NETLIST):
-    """Leakage power (nW) per state: vector with CLK high, and CLK low.
+def leakage(corner, rundir, netlist=NETLIST, clk_slew=None):
+    """Leakage power (nW) per state, read in settled phases of a clocked run
+    of each vector (one copy per vector, own supply; WARMUP full periods,
+    then period WARMUP):
 
-    DC operating points. With CLK high the sense pair is a latch with two
-    stable DC solutions (and a metastable one): a .nodeset on the sense
-    nodes QT, QF of the netlist (names of this test netlist) picks the
-    evaluated state of the vector (the winning rail's sense node low)."""
+    - vector with CLK high: the supply power averaged over the last
+      LEAK_WINDOW of the evaluate phase of period WARMUP (CLK at VDD, inputs
+      high), where the winning rail is high and the other low (the
+      evaluated latch state); largest step 5 ps;
+    - CLK low, every input rail low ("--/clk0"): a second run in which CLK
+      and the input rails stay low after period WARMUP for
+      LEAK_HOLD_PERIODS functional periods; the supply power averaged over
+      the last LEAK_WINDOW of that hold (the mean over the copies, each
+      within LEAK_SETTLE of it). Within one CLK-low phase of the stream the
+      supply current does not settle (on the test netlist at tt: some 30 to
+      45 nA at the end of the phase, against 0.58 nA held; nodes of the
+      pull-down network coupled below ground by the falling CLK and inputs
+      recover for microseconds).
+    Each figure must be settled: the averages over the first and the last
+    tenth of its window agree within LEAK_SETTLE. Gear integration (the
+    trapezoidal rule rings on the supply current from step to step).
+    CLK slew: the middle table transition unless given. Keys: '<vector>/clk1'
+    and '--/clk0'."""
     sp = spec()
-    vdd = sp["corners"][corner]["vdd"]
-    lines = header(corner, netlist)
-    states = [(v, 1) for v in VECTORS] + [(None, 0)]
-    for k, (bits, clk) in enumerate(states):
-        lines.append("vdd%d p%d 0 %g" % (k, k, vdd))
-        conn = {"VPWR": "p%d" % k, "VPB": "p%d" % k, "VGND": "0", "VNB": "0",
-                "CLK": "p%d" % k if clk else "0", "X_T": "ot%d" % k, "X_F": "of%d" % k}
-        for j, name in enumerate(INPUTS):
-            conn[name + "_T"] = "p%d" % k if bits and bits[j] else "0"
-            conn[name + "_F"] = "p%d" % k if bits and not bits[j] else "0"
-        lines.append("x%d %s %s" % (k, " ".join(conn[p] for p in PORTS), CELL))
-        if clk:
-            win_t = func(bits)
-            lines.append(".nodeset v(x%d.qt)=%g v(x%d.qf)=%g" % (k, 0 if win_t else vdd, k, vdd if win_t else 0))
-    lines += [".control", "op", "print " + " ".join("i(vdd%d)" % k for k in range(len(states))),
-              "print " + " ".join("v(x%d.qt) v(x%d.qf)" % (k, k) for k in range(len(states))),
-              ".endc", ".end"]
-    log = ngspice("\n".join(lines) + "\n", rundir)
+    if clk_slew is None:
+        idx = sp["liberty"]["index_1_transition_ns"]
+        clk_slew = idx[len(idx) // 2]
+    ck = Clock(corner, clk_slew)
     out = {}
-    for k, (bits, clk) in enumerate(states):
-        m = re.search(r"^i\(vdd%d\)\s*=\s*([-+0-9.eE]+)" % k, log, re.M)
-        assert m, "no current of vdd%d" % k
-        q = {}
-        for r in ("qt", "qf"):
-            mq = re.search(r"^v\(x%d\.%s\)\s*=\s*([-+0-9.eE]+)" % (k, r), log, re.M)
-            assert mq, "no voltage of x%d.%s" % (k, r)
-            q[r] = float(mq.group(1))
-        if clk:
-            # the evaluated state: the winning rail's sense node low
-            low, high = ("qt", "qf") if func(bits) else ("qf", "qt")
-            assert q[low] < 0.1 * vdd and q[high] > 0.9 * vdd, "state %d not the evaluated one: %s" % (k, q)
-        else:
-            # precharged: both high
-            assert min(q.values()) > 0.9 * vdd, "state %d not precharged: %s" % (k, q)
-        key = ("".join(map(str, bits)) if bits else "--") + ("/clk1" if clk else "/clk0")
-        out[key] = -float(m.group(1)) * vdd * 1e9
+    high = _leak_run(ck, corner, os.path.join(str(rundir), "clk1"), netlist, hold=False)
+    for bits, x in zip(VECTORS, high):
+        out["%s/clk1" % "".join(map(str, bits))] = x
+    lows = _leak_run(ck, corner, os.path.join(str(rundir), "clk0"), netlist, hold=True)
+    mean = sum(lows) / len(lows)
+    for x in lows:
+        assert abs(x - mean) <= LEAK_SETTLE * abs(mean), "CLK-low leakage differs by vector: %s" % lows
+    out["--/clk0"] = mean
     return out
+
+
+def _leak_run(ck, corner, rundir, netlist, hold):
+    """Supply power (nW) per vector at the end of the evaluate phase of
+    period WARMUP (hold False) or at the end of the CLK-low hold after it."""
+    vdd, H, R = ck.vdd, ck.H, ck.R
+    k = WARMUP
+    if hold:
+        end = ck.fall50(k) + R / 2 + LEAK_HOLD_PERIODS * ck.T
+        w = LEAK_WINDOW * LEAK_HOLD_PERIODS * ck.T
+        tmax = LEAK_TMAX_NS
+    else:
+        end = ck.fall50(k) - R / 2                  # CLK leaves VDD
+        w = LEAK_WINDOW * H
+        tmax = 0.005
+    lines = header(corner, netlist)
+    lines.append("vck ck 0 " + pwl(ck.ck_points(k + 1)))
+    # time points at the window's edges (breakpoints of a PWL source on a
+    # node of its own)
+    marks = [end - f * w for f in (1.0, 0.9, 0.1, 0.0)]
+    lines.append("vmark mark 0 " + pwl([(0, 0)] + [(t, i % 2) for i, t in enumerate(marks, 1)]))
+    meas = []
+    for n, bits in enumerate(VECTORS):
+        lines.append("vdd%d p%d 0 %g" % (n, n, vdd))
+        conn = {"VPWR": "p%d" % n, "VPB": "p%d" % n, "VGND": "0", "VNB": "0", "CLK": "ck",
+                "X_T": "ot%d" % n, "X_F": "of%d" % n}
+        for j, name in enumerate(INPUTS):
+            for r in ("T", "F"):
+                node = "n%d%s%s" % (n, name.lower(), r.lower())
+                conn["%s_%s" % (name, r)] = node
+                high = bits[j] if r == "T" else 1 - bits[j]
+                lines.append("v%s %s 0 %s" % (node, node, pwl(ck.rail_points(k + 1)) if high else "0"))
+        lines.append("x%d %s %s" % (n, " ".join(conn[p] for p in PORTS), CELL))
+        meas += [".meas tran i%d AVG i(vdd%d) FROM=%gn TO=%gn" % (n, n, end - w, end),
+                 ".meas tran ia%d AVG i(vdd%d) FROM=%gn TO=%gn" % (n, n, end - w, end - 0.9 * w),
+                 ".meas tran ib%d AVG i(vdd%d) FROM=%gn TO=%gn" % (n, n, end - 0.1 * w, end)]
+        for r in ("t", "f"):
+            meas.append(".meas tran v%s%d FIND v(o%s%d) AT=%gn" % (r, n, r, n, end))
+    lines += [".options method=gear", ".tran 1p %.6gn 0 %gn" % (end + 0.01, tmax)]
+    lines += meas + [".end"]
+    m = meas_values(ngspice("\n".join(lines) + "\n", rundir))
+    out = []
+    state = "CLK low" if hold else "CLK high"
+    for n, bits in enumerate(VECTORS):
+        i, ia, ib, vt, vf = need(m, ["i%d" % n, "ia%d" % n, "ib%d" % n, "vt%d" % n, "vf%d" % n], rundir)
+        assert abs(ia - ib) <= LEAK_SETTLE * abs(i), \
+            "leakage %s vector %s: supply current not settled (%.4g A, then %.4g A)" % (state, bits, ia, ib)
+        if hold:
+            assert max(vt, vf) < 0.1 * vdd, "leakage vector %s: rails not precharged low" % (bits,)
+        else:
+            win, lose = (vt, vf) if func(bits) else (vf, vt)
+            assert win > 0.9 * vdd and lose < 0.1 * vdd, \
+                "leakage vector %s: not the evaluated state (%.3g V, %.3g V)" % (bits, win, lose)
+        out.append(-i * vdd * 1e9)
+    return out
+
+
+# the leakage bench: window (fraction of the phase), settle limit, hold
+# with CLK low (a count of functional periods), largest time step (ns)
+LEAK_WINDOW = 0.05
+LEAK_SETTLE = 0.01
+LEAK_HOLD_PERIODS = 5000
+LEAK_TMAX_NS = 1.0
 
 
 # --- balance: one copy per ordered pair ---------------------------------------
