@@ -452,9 +452,38 @@ def g10_rule(f, ctx):
         raise Miss("field diff_ns is %s, above allowed_ns %s" % (f["diff_ns"], f["allowed_ns"]))
 
 
+def g10_evals(f, ctx):
+    """The stream's measured evaluations: as many eval_ lines as the count,
+    each a number, and resim_ns the largest of them (the table holds the
+    worst over vectors)."""
+    n = cnt(f, "evaluations")
+    vals = []
+    for k, v in ctx["lines"]:
+        if k.startswith("eval_"):
+            parts = v.split()
+            try:
+                vals.append(float(parts[-1]))
+            except (ValueError, IndexError):
+                raise Miss("line %s: %r has no measured delay" % (k, v[:60]))
+    if n <= 0 or len(vals) != n:
+        raise Miss("field evaluations is %d, with %d eval_ lines (must be equal, > 0)" % (n, len(vals)))
+    if abs(max(vals) - num(f, "resim_ns")) > 1e-6:
+        raise Miss("field resim_ns is %s, the largest evaluation is %.6f" % (f["resim_ns"], max(vals)))
+
+
 def g10_checks():
     return [eq("cell", subject_cell), eq("corner", subject_corner), count_gt("vectors", 0),
-            g10_rule, no_key("error")]
+            spec_num("input_lead_ns", ("functional", "input_lead_ns")),
+            count_ge("warmup_periods", 2), g10_evals, g10_rule, no_key("error")]
+
+
+def count_ge(key, floor):
+    """An integer field at least FLOOR (the specification, section 6: at
+    least two full periods before the measured evaluation)."""
+    def check(f, ctx):
+        if cnt(f, key) < floor:
+            raise Miss("field %s is %d, must be >= %d" % (key, cnt(f, key), floor))
+    return check
 
 
 def g11_least(f, ctx):

@@ -699,10 +699,10 @@ def test_tables_match_independent(lib, indep_points, ij, rail, corner):
     }
     for k, v in got.items():
         want = worst(m, rail, k)
-        assert abs(v - want) <= max(0.02 * want, 0.001), (rail, k, v, want)
+        assert indep.table_close(v, want), (rail, k, v, want)
     # the comparison separates the edges: rise and fall differ by more
     # than the tolerance here
-    assert abs(worst(m, rail, "dr") - worst(m, rail, "df")) > max(0.02 * worst(m, rail, "df"), 0.001)
+    assert not indep.table_close(worst(m, rail, "dr"), worst(m, rail, "df"))
 
 
 def test_worst_vector_is_taken(lib, indep_points):

@@ -18,9 +18,13 @@ section 6; issue 5, items 1 and 8).
   sabl_nand2_1.spice in a copy of the tree with the patch and in one
   without, each piece merged, and gate G10 (scripts/resim.py) run on each
   merged library: the patched copy must give `verdict: fail`, the unpatched
-  one `verdict: pass`. Both runs have HOME set to an empty folder, which
-  must stay empty, and the unpatched run's steady.rpt must prove the steady
-  state from its fields.
+  one `verdict: pass`. The CLK arcs of each piece are also compared with
+  the tests' own independent bench (tests/cases/char/indep.py, clocked
+  steady state) at two table points: the unpatched piece agrees within
+  indep.table_close at every arc, the patched one misses at least one.
+  Both runs have HOME set to an empty folder, which must stay empty, and
+  the unpatched run's steady.rpt must prove the steady state from its
+  fields.
 """
 import fcntl
 import json
@@ -28,6 +32,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -371,6 +376,64 @@ def test_dc_start_patch_fails_g10(dc_start):
     g = report(res["g10_report"])
     assert g["verdict"] == "fail", (g, res["g10_out"][-800:])
     assert res["g10_rc"] != 0
+
+
+# --- the DC start against the tests' own independent bench ----------------------
+# tests/cases/char/indep.py measures each vector in the clocked steady state
+# (tests/test_30_liberty.py compares every table type with it). The patched
+# copy's CLK arcs must miss it at the points of DC_POINTS, where the plain
+# copy's match it within indep.table_close.
+
+DC_POINTS = [(1, 3), (4, 0)]   # (index_1, index_2) positions, unequal
+
+
+@pytest.fixture(scope="module")
+def indep_tt(tmp_path_factory):
+    sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import indep  # noqa: E402
+    import resim  # noqa: E402
+    d = tmp_path_factory.mktemp("indep_dc")
+    out = {}
+    for i, j in DC_POINTS:
+        s = LIB["index_1_transition_ns"][i]
+        c = LIB["index_2_load_pf_drive1"][j]
+        out[(i, j)] = indep.point(TT, s, c, str(d / ("p%d%d" % (i, j))))
+    return indep, resim, out
+
+
+def arc_misses(indep, resim, piece, meas):
+    """(entry, table, bench) of the CLK arcs of both rails and edges that
+    lie outside indep.table_close."""
+    misses, n = [], 0
+    for (i, j), m in meas.items():
+        for rail in ("X_T", "X_F"):
+            for ttype, name, key in (("rising_edge", "cell_rise", "dr"), ("falling_edge", "cell_fall", "df")):
+                _, _, rows = resim.liberty_table(str(piece), CELL, rail, ttype, name)
+                want = max(v[key] for v in m.values() if v["win"] == rail)
+                n += 1
+                if not indep.table_close(rows[i][j], want):
+                    misses.append(("%s %s [%d][%d]" % (rail, name, i, j), rows[i][j], want))
+    assert n == 4 * len(meas)
+    return misses
+
+
+def test_dc_start_plain_copy_matches_independent(dc_start, indep_tt):
+    indep, resim, meas = indep_tt
+    res = dc_start["plain"]
+    assert res["char_rc"] == 0, res["char_out"][-1500:]
+    piece = res["build"] / "pieces" / f"{CELL}__{TT}.lib"
+    assert arc_misses(indep, resim, piece, meas) == []
+
+
+def test_dc_start_patch_fails_independent(dc_start, indep_tt):
+    indep, resim, meas = indep_tt
+    res = dc_start["patched"]
+    assert res["patch_rc"] == 0 and res["char_rc"] == 0, res.get("char_out", "")[-1500:]
+    piece = res["build"] / "pieces" / f"{CELL}__{TT}.lib"
+    misses = arc_misses(indep, resim, piece, meas)
+    assert misses, "the DC-start Liberty agrees with the steady-state bench at every compared CLK arc"
+    print("DC-start misses:", misses)
 
 
 @pytest.mark.parametrize("case", ["plain", "patched"])

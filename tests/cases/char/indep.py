@@ -35,6 +35,16 @@ def func(bits):
 
 VECTORS = [(0, 0), (0, 1), (1, 0), (1, 1)]
 
+# A delay or slew table entry agrees with this bench within 2 % or 1 ps
+# (whichever is larger): tests/test_30_liberty.py judges every table type
+# with it, tests/test_32_steady.py the Liberty of a patched copy.
+TABLE_TOL_REL = 0.02
+TABLE_TOL_ABS_NS = 0.001
+
+
+def table_close(got_ns, want_ns):
+    return abs(got_ns - want_ns) <= max(TABLE_TOL_REL * want_ns, TABLE_TOL_ABS_NS)
+
 
 def run_tcl(script, env=None, check=True):
     # tclsh reading its script on stdin goes on after an error: catch it and
