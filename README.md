@@ -11,7 +11,9 @@ OpenSTA, OpenROAD and Yosys. Every limit is the specification's
 What is built today: the spine of the library, `dpl_nand2_1` (X_T = A & B,
 X_F its complement) with the tap cell `dpl_tap_1` and the fill cell
 `dpl_fill_1`, through every sign-off gate of the specification, section 11,
-and the routed three-cell block `spine3`. Everything of the specification
+and the routed three-cell block `spine3`. Yosys reads every merged
+Liberty file and every Verilog model as a synthesis user would (gate
+`yosys`). Everything of the specification
 not built yet, and every figure not met, is on `docs/unmet.tsv` with its
 reason (CI prints it).
 

@@ -29,7 +29,7 @@ expected report (a missing or garbled one fails the run).
 | G7 | each cell's committed LEF against the regenerated one | `axle::g7` |
 | G8 | each committed Liberty piece and each merged `lib/axle__<corner>.lib` against the regenerated one | `axle::liberty_compare` |
 | G9 | each committed Verilog model against the committed tt Liberty | `axle::g9` |
-| G10 | one arc per logic cell and CI corner, re-simulated | `scripts/resim.py` |
+| G10 | one arc per logic cell and CI corner, re-simulated by an independent bench: the clocked vector stream of section 7 (every ordered pair, two warm-up periods) at the arc's CLK transition and load, the worst evaluation of the arc's rail against the table entry | `scripts/resim.py` |
 | G11 | each cell's GDS against every sky130_fd_sc_hd cell | `axle::xor_hd` |
 | G12 | the block spine3 | `make -C flow spine3` |
 | G13 | each cell's generator netlist | `axle::lint` |
@@ -77,6 +77,20 @@ schematic written from the circuit).
   contradicts a `pass` fails the run.
 - `build/arrays/`: cells between two taps, abutment arrays.
 - `build/blocks/<block>/`: the routed block.
+
+## Characterization (tcl/char.tcl)
+One ngspice per cell and corner (`ngspice -p`, driven through `alter`).
+Every transient repeats the same stimulus (vector, CLK transition, load;
+for the setup search, the same late rail) at the corner's functional
+period: two full warm-up periods, then the measured evaluation and the
+precharge after it. The input rails rise `functional.input_lead_ns` before
+CLK, as in the stream of section 7 that G10 drives. Each figure is checked
+against the same figure one period earlier, within the regeneration
+tolerance of G8 (`steady.rpt` in the run folder); a miss fails the
+characterization. Leakage: CLK high from the end of the measured evaluate
+phase; CLK low from a clocked run whose clock is then held low until the
+supply current settles (at the functional period it does not settle
+within a phase). ngspice runs with HOME set to its run folder.
 
 ## Committed views
 `lef/<cn>.lef`, `verilog/<cn>.v`, `lib/pieces/<cn>__<corner>.lib`, merged
