@@ -22,9 +22,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "lvs"))
+from lvscase import stale  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = json.loads((ROOT / "docs" / "spec" / "spec.json").read_text())
@@ -698,12 +702,6 @@ def test_missing_project_setup_fails(runner, tmp_path):
 
 # --- the old report goes first (issue 5, item 4) -----------------------------------
 
-def stale(rpt):
-    rpt.write_text("verdict: pass\nmatch: yes\nproperty_errors: 0\nport_order: same\nreason: ok\n")
-    work = rpt.with_suffix(".netgen")
-    work.mkdir(exist_ok=True)
-    (work / "comp.out").write_text("Final result: Circuits match uniquely.\n")
-    return work
 
 
 @pytest.mark.parametrize("how", ["nokit", "no_pdk_root", "missing_layout", "missing_reference"])

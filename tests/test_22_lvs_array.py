@@ -9,9 +9,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "lvs"))
+from lvscase import stale  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 AXLE = str(ROOT / "bin" / "axle")
@@ -124,13 +128,6 @@ def test_missing_lef_fails(built, tmp_path):
     assert r.returncode != 0 and "missing LEF" in r.stderr
 
 
-def stale(rpt):
-    """A passing report and netgen folder of an earlier run."""
-    rpt.write_text("verdict: pass\nmatch: yes\nproperty_errors: 0\nport_order: same\nreason: ok\n")
-    work = rpt.with_suffix(".netgen")
-    work.mkdir(exist_ok=True)
-    (work / "comp.out").write_text("Final result: Circuits match uniquely.\n")
-    return work
 
 
 @pytest.mark.parametrize("how", ["missing_row", "missing_mag", "missing_lef", "garbled_row"])

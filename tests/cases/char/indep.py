@@ -46,24 +46,28 @@ def table_close(got_ns, want_ns):
     return abs(got_ns - want_ns) <= max(TABLE_TOL_REL * want_ns, TABLE_TOL_ABS_NS)
 
 
-def run_tcl(script, env=None, check=True):
-    # tclsh reading its script on stdin goes on after an error: catch it and
-    # exit non-zero
+def run_tcl(script, env=None, check=True, tclsh="tclsh"):
+    """Run SCRIPT in tclsh with the axle package loaded; tclsh reading its
+    script on stdin goes on after an error, so the script is caught and
+    exits non-zero with the message on stderr."""
     full = ("lappend auto_path {%s}\nif {[catch {\npackage require axle\n%s\n} e]} "
             "{ puts stderr $e; exit 1 }\nexit 0\n" % (os.path.join(ROOT, "tcl"), script))
-    r = subprocess.run(["tclsh"], input=full, capture_output=True, text=True, env=env)
+    r = subprocess.run([tclsh], input=full, capture_output=True, text=True, env=env)
     if check and r.returncode != 0:
         raise AssertionError("tclsh failed: %s\n%s" % (r.stdout[-2000:], r.stderr[-3000:]))
     return r
 
 
-def read_report(path):
+def read_report(path, unique=False):
+    """A gate report as a dict (verdict first; a key given twice keeps its
+    last value, or fails when UNIQUE)."""
     with open(path) as f:
         lines = f.read().splitlines()
     assert lines and lines[0] in ("verdict: pass", "verdict: fail"), "bad first line in %s" % path
     d = {"verdict": lines[0].split(": ", 1)[1]}
     for line in lines[1:]:
         k, v = line.split(": ", 1)
+        assert not (unique and k in d), "field %s twice in %s" % (k, path)
         d[k] = v
     return d
 

@@ -5,11 +5,13 @@ when they are regenerated)."""
 import json
 import os
 import re
-import subprocess
+import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
 TCL = os.path.join(ROOT, "tcl")
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases", "char"))
+import indep  # noqa: E402  (the tclsh runner and report reader of the tests)
 
 
 def spec():
@@ -56,26 +58,11 @@ def write(path, text):
 
 
 def run_tcl(script, env, check=False, tclsh="tclsh"):
-    """tclsh reading its script on stdin goes on after an error: catch it
-    and exit non-zero with the message on stderr."""
-    full = ("lappend auto_path {%s}\nif {[catch {\npackage require axle\n%s\n} e]} "
-            "{ puts stderr $e; exit 1 }\nexit 0\n" % (TCL, script))
-    r = subprocess.run([tclsh], input=full, capture_output=True, text=True, env=env)
-    if check and r.returncode != 0:
-        raise AssertionError("tclsh failed: %s\n%s" % (r.stdout[-2000:], r.stderr[-3000:]))
-    return r
+    return indep.run_tcl(script, env=env, check=check, tclsh=tclsh)
 
 
 def read_report(path):
-    with open(path) as f:
-        lines = f.read().splitlines()
-    assert lines and lines[0] in ("verdict: pass", "verdict: fail"), "bad first line in %s" % path
-    d = {"verdict": lines[0].split(": ", 1)[1]}
-    for line in lines[1:]:
-        k, v = line.split(": ", 1)
-        assert k not in d, "field %s twice in %s" % (k, path)
-        d[k] = v
-    return d
+    return indep.read_report(path, unique=True)
 
 
 def gate(env, script, rep):
