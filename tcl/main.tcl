@@ -1,6 +1,6 @@
 # main.tcl -- entry for `bin/axle CALL ARGS...` inside magic -dnull.
 # Magic exits 0 after a Tcl error in its script, so the call is caught here
-# and the exit status set by hand.
+# and the exit status set explicitly.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path $here
 set status 0

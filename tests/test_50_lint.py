@@ -367,7 +367,7 @@ def test_charge_share_precharged_island_not_counted(runner, tmp_path):
 
 def test_charge_share_dpdn_without_always_on_device(runner, tmp_path):
     """dpl_nand2 without N5: the DPDN leaves NT (and NX) or NF floating.
-    Islands by hand from the DPDN of cells/dpl_nand2/dpl_nand2.tcl:
+    Islands read from the DPDN of cells/dpl_nand2/dpl_nand2.tcl:
     QT: A=0 -> {NT}, A=1 B=0 -> {NT, NX}, A=1 B=1 -> VGND; QF: A=1 B=1 -> {NF}."""
     cdl = without(NAND, tmp_path / "dpl_nand2_1.cdl", ["XN5 "])
     r, rpt = lint(runner, tmp_path, "dpl_nand2_1", cdl, NAND_PEX)
