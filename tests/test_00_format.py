@@ -412,8 +412,41 @@ def test_summary_g10_both_sides(tmp_path):
             resim = table + sign * (allowed + extra)
             set_field(p, "resim_ns", "%.6f" % resim)
             set_field(p, "diff_ns", "%.6f" % abs(resim - table))
+            # the stream's evaluations: the worst of them is resim_ns
+            lines = p.read_text().splitlines()
+            lines = [re.sub(r"^(eval_\d+: \S+) \S+$", r"\g<1> %.6f" % resim, ln) for ln in lines]
+            p.write_text("\n".join(lines) + "\n")
             r = run_summary(d, stamp)
             assert (r.returncode == 0) == ok, (sign, extra, row_of(r, p))
+
+
+@pytest.mark.parametrize("order", ["low_first", "high_first"])
+def test_summary_g10_worst_evaluation_is_resim(tmp_path, order):
+    """G10: resim_ns must be the largest evaluation of the stream: with two
+    unequal evaluations, in both orders, resim_ns at the larger passes and
+    at the smaller (min taken for max) fails."""
+    for pick, ok in (("max", True), ("min", False)):
+        d, stamp = green_copy(tmp_path / f"{order}_{pick}")
+        p = d / ROWS["G10"][0]
+        table = float(field(p, "table_ns"))
+        lo, hi = table, table * 1.01          # both within the allowance
+        vals = [lo, hi] if order == "low_first" else [hi, lo]
+        lines, k = [], 0
+        for ln in p.read_text().splitlines():
+            if ln.startswith("eval_"):
+                if k >= 2:
+                    continue
+                ln = re.sub(r"^(eval_\d+: \S+) \S+$", r"\g<1> %.6f" % vals[k], ln)
+                k += 1
+            lines.append(ln)
+        assert k == 2, "the green G10 report has fewer than two evaluations"
+        p.write_text("\n".join(lines) + "\n")
+        set_field(p, "evaluations", "2")
+        resim = max(vals) if pick == "max" else min(vals)
+        set_field(p, "resim_ns", "%.6f" % resim)
+        set_field(p, "diff_ns", "%.6f" % abs(resim - table))
+        r = run_summary(d, stamp)
+        assert (r.returncode == 0) == ok, (order, pick, row_of(r, p))
 
 
 # ---- balance: figures recomputed from the cycle lines; a listed miss -----------
