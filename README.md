@@ -34,8 +34,8 @@ printed.
 | dpl_nand2_1 NSD (section 8; target 0.01) | the same run | 0.0054 | report reports/balance/dpl_nand2_1 field nsd |
 | dpl_nand2_1 least energy per cycle (vector pair) | the same run | 60.13 fJ (11>01) | report reports/balance/dpl_nand2_1 fields emin_fj, vec_emin |
 | dpl_nand2_1 greatest energy per cycle (vector pair) | the same run | 61.34 fJ (10>10) | report reports/balance/dpl_nand2_1 fields emax_fj, vec_emax |
-| spine3 setup slack (worst) | tt_025C_1v80, RC nom, the SDC, derates and limits of spec.json | 1.98 ns | report blocks/spine3/spine3.timing.tt_025C_1v80 field setup_wns_ns |
-| spine3 setup slack (worst) | ss_n40C_1v60, RC max, the SDC, derates and limits of spec.json | 1.87 ns | report blocks/spine3/spine3.timing.ss_n40C_1v60 field setup_wns_ns |
+| spine3 setup slack (worst) | tt_025C_1v80, RC nom, the SDC, derates and limits of spec.json | 2.00 ns | report blocks/spine3/spine3.timing.tt_025C_1v80 field setup_wns_ns |
+| spine3 setup slack (worst) | ss_n40C_1v60, RC max, the SDC, derates and limits of spec.json | 1.90 ns | report blocks/spine3/spine3.timing.ss_n40C_1v60 field setup_wns_ns |
 | spine3 detailed-route violations | OpenROAD detailed_placement and detailed_route on the committed LEF | 0 | report blocks/spine3/spine3.route field drt_report_violations |
 
 The evaluate delays above are the Liberty's CLK arcs; OpenSTA does not yet
