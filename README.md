@@ -20,7 +20,7 @@ reason (CI prints it).
 ## Figures of the spine
 
 Taken from the `make check` inside `.ci/run` on a fresh clone of main,
-2026-12-17, 8 cores (the run of docs/ci-time.md), and from the committed
+2026-12-17, 8 cores (the 8-core run of docs/ci-time.md), and from the committed
 Liberty that run judged. Each row names its conditions and the source it
 was read from; `tests/test_05_docs.py` reads every source again after
 `make check` and compares it with the value printed here, at the precision

@@ -1,11 +1,18 @@
 # CI wall time (gate G14, the specification, sections 11 and 15)
 
-The last green run of `.ci/run`:
+G14 holds `.ci/run` to `ci.max_minutes` on the machine that runs it, with 2
+to 8 cores. The green runs of issue 5, each on a fresh clone of main with a
+copy of shared/ beside it and an empty HOME
+(`d=$(mktemp -d); git clone . $d/c && cp -r ../shared $d/shared && cd $d/c && env HOME=$d CI=true <prefix> bash .ci/run`):
 
-| date | command | wall time | limit (`ci.max_minutes`) |
-|---|---|---|---|
-| 2026-12-17 | `d=$(mktemp -d); git clone . $d/c && cp -r ../shared $d/shared && cd $d/c && env -u PYTHON_EXE HOME=$d CI=true bash .ci/run` (8 cores; PYTHON_EXE unset, so `.ci/run` chose python3 with its klayout module) | 5 min 55 s | 60 min |
+| date | commit | cores | prefix | wall time | `make check` | pytest | limit (`ci.max_minutes`) |
+|---|---|---|---|---|---|---|---|
+| 2026-12-17 | 377f287 | 8 | (none) | 10 min 41 s | 48 reports, 0 failed | 892 passed in 7 min 23 s | 60 min |
+| 2026-12-17 | 074403d | 2 (`taskset -c 0,1`; `nproc` 2, so make -j2 and pytest -n 2) | `taskset -c 0,1` | 14 min 41 s | 48 reports, 0 failed | 892 passed in 11 min 32 s | 60 min |
 
-In that run `make check` judged 45 reports with no failure, and pytest
-passed 499 tests (3 min 53 s of the total). `.ci/run` itself fails the run
-when its wall time passes `ci.max_minutes`.
+The two commits differ only in `.ci/run`, which calls pip at the second one
+only when pytest or pytest-xdist is missing. In both runs the longest step
+of `make check` was the steady-state characterization of dpl_nand2_1
+(tt_025C_1v80 102.9 s and ss_n40C_1v60 177.7 s on 8 cores; 109.0 s and
+147.0 s on 2 cores, the two corners running side by side). `.ci/run` itself
+fails the run when its wall time passes `ci.max_minutes`.
