@@ -39,6 +39,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import tree  # noqa: E402  (the copy of the working tree for a patch)
 SPEC = json.loads((ROOT / "docs" / "spec" / "spec.json").read_text())
 LIB = SPEC["liberty"]
 REL = LIB["regen_tol_rel"]
@@ -266,11 +268,7 @@ def test_ngspice_leaves_home_empty(tmp_path):
 # --- the planted DC start, caught by G10 -----------------------------------------------
 
 def copy_tree(dst):
-    def ignore(d, names):
-        if Path(d) == ROOT:
-            return [n for n in names if n in ("build", ".git")]
-        return [n for n in names if n in ("__pycache__", ".pytest_cache")]
-    shutil.copytree(ROOT, dst, ignore=ignore, symlinks=True)
+    tree.copy_tree(ROOT, dst)
 
 
 def dc_start_case(folder, patched):

@@ -45,12 +45,15 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import tree  # noqa: E402  (the copy of the working tree for a patch)
 PATCHES = ROOT / "tests" / "patches"
 SPEC = json.loads((ROOT / "docs" / "spec" / "spec.json").read_text())
 CELL = "dpl_nand2_1"
@@ -141,12 +144,7 @@ def patch_header(path):
 
 
 def copy_tree(dst):
-    def ignore(d, names):
-        if Path(d) == ROOT:
-            return [n for n in names if n in ("build", ".git")]
-        return [n for n in names if n in ("__pycache__", ".pytest_cache")]
-    # copy2 keeps the files' times, so make judges the copy as it would the tree
-    shutil.copytree(ROOT, dst, ignore=ignore, symlinks=True)
+    tree.copy_tree(ROOT, dst)
 
 
 def seed_build(src, dst):
