@@ -92,6 +92,13 @@ proc axle::write_atomic {path content} {
     file rename -force $tmp $path
     return $path
 }
+# A gate's first step: its old report goes before it checks its tools and
+# inputs, so that a run that stops early leaves no report to be judged.
+proc axle::report_delete {path} {
+    file delete -force $path
+    if {[file exists $path]} { axle::fail "old report $path could not be deleted" }
+}
+
 proc axle::read_file {path} {
     if {![file readable $path]} { axle::fail "missing file $path" }
     set fh [open $path r]

@@ -75,7 +75,7 @@ proc axle::balance_energies {wavefile seq T vdd supplies} {
 
 proc axle::balance {cn netlist {report ""}} {
     if {$report eq ""} { set report [axle::builddir reports balance $cn.rpt] }
-    file delete -force $report
+    axle::report_delete $report
     set corner [axle::spec balance corner]
     set pairs [list cell $cn corner $corner netlist [file normalize $netlist] \
         ned_max [axle::spec balance ned_max] nsd_max [axle::spec balance nsd_max]]

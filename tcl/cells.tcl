@@ -62,6 +62,13 @@ proc axle::cellid {name drive} {
     return "${name}_$drive"
 }
 
+# CN (cell_drive) -> {name drive}
+proc axle::split_cn {cn} {
+    if {![regexp {^(.+)_([0-9]+)$} $cn -> name drive]} { axle::fail "cell name '$cn' has no drive suffix" }
+    axle::cellid $name $drive
+    return [list $name $drive]
+}
+
 # Port order of the subcircuit line, following sky130_fd_sc_hd: inputs, then
 # VGND VNB VPB VPWR, then outputs. Dual-rail pins are <pin>_T then <pin>_F.
 proc axle::ports {name} {

@@ -58,7 +58,7 @@ proc axle::dc::value {w key} {
 
 proc axle::dc_tap {cn netlist {report ""}} {
     if {$report eq ""} { set report [axle::builddir reports G5 $cn.rpt] }
-    file delete -force $report
+    axle::report_delete $report
     set lim [axle::spec functional tap_max_ohm]
     set vdd [axle::spec corners $axle::dc::corner vdd]
     set ia $axle::dc::iforce
@@ -83,7 +83,7 @@ proc axle::dc_tap {cn netlist {report ""}} {
 
 proc axle::dc_fill {cn netlist {report ""}} {
     if {$report eq ""} { set report [axle::builddir reports G5 $cn.rpt] }
-    file delete -force $report
+    axle::report_delete $report
     set lim [axle::spec functional fill_max_leak_a]
     set vdd [axle::spec corners $axle::dc::corner vdd]
     set pairs [list cell $cn netlist [file normalize $netlist] corner $axle::dc::corner vdd $vdd limit_a $lim \

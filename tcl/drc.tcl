@@ -37,7 +37,7 @@
 # fail it writes its report, then raises a one-line error.
 
 proc axle::drc_magic {subject what report} {
-    file delete -force $report
+    axle::report_delete $report
     set f [dict create verdict fail subject $subject tool magic style drc(full) input $what]
     set lines {}
     set err ""
@@ -303,7 +303,7 @@ proc axle::drc_write {report f lines} {
 
 # --- G2: the kit's KLayout deck ----------------------------------------------
 proc axle::drc_klayout {subject gds top report} {
-    file delete -force $report
+    axle::report_delete $report
     # the deck's switches: feol, beol and offgrid on (the deck's defaults are off)
     set switches [dict create feol 1 beol 1 offgrid 1]
     set f [dict create verdict fail subject $subject tool klayout input $gds cell $top \

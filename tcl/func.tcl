@@ -34,13 +34,6 @@
 
 namespace eval axle::seq {}
 
-# CN (cell_drive) -> {name drive}
-proc axle::split_cn {cn} {
-    if {![regexp {^(.+)_([0-9]+)$} $cn -> name drive]} { axle::fail "cell name '$cn' has no drive suffix" }
-    axle::cellid $name $drive
-    return [list $name $drive]
-}
-
 proc axle::pair_sequence {k} {
     if {$k < 1} { axle::fail "pair sequence of $k symbols" }
     if {$k == 1} { return {0 0} }
@@ -167,7 +160,7 @@ proc axle::seq::run {name drive corner netlist T tag} {
 proc axle::func {cn corner netlist {report ""}} {
     if {$report eq ""} { set report [axle::builddir reports G4 ${cn}__$corner.rpt] }
     # the old report goes first: a run that stops before its report leaves none
-    file delete -force $report
+    axle::report_delete $report
     set pairs [list cell $cn corner $corner netlist [file normalize $netlist]]
     if {[catch {
         lassign [axle::split_cn $cn] name drive

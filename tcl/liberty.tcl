@@ -515,13 +515,6 @@ proc axle::report {path verdict pairs} {
     return [axle::write_atomic $path $t]
 }
 
-# A gate's first step: its old report goes before it checks its tools and
-# inputs, so that a run that stops early leaves no report to be judged.
-proc axle::report_delete {path} {
-    file delete -force $path
-    if {[file exists $path]} { axle::fail "old report $path could not be deleted" }
-}
-
 # Names of the cell groups of a parsed file (dict key -> values).
 proc axle::lib::cell_names {parsed} {
     set names {}

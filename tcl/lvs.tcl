@@ -77,7 +77,8 @@ proc axle::lvs_workdir {report} {
 # inputs: the issue's item 4).
 proc axle::lvs_clear {report} {
     if {$report eq ""} { axle::fail "lvs: no report path" }
-    file delete -force $report [axle::lvs_workdir $report]
+    axle::report_delete $report
+    file delete -force [axle::lvs_workdir $report]
 }
 
 # The project's netgen setup (sourced by the run-time setup).

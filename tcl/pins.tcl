@@ -62,7 +62,7 @@ namespace eval axle::pinchk {
 }
 
 proc axle::pins {cn lef layout report} {
-    file delete -force $report
+    axle::report_delete $report
     set f [dict create verdict fail cell $cn lef $lef layout $layout]
     set pinlines {}
     set why {}

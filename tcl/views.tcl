@@ -218,9 +218,7 @@ proc axle::g7 {cn committed regen report} {
     axle::report_delete $report
     set pairs [list cell $cn committed [file normalize $committed] regenerated [file normalize $regen]]
     set rc [catch {
-        if {![regexp {^(.+)_([0-9]+)$} $cn -> name drive] || [axle::cellid $name $drive] ne $cn} {
-            axle::fail "cell '$cn' is not a cell and drive of the registry"
-        }
+        lassign [axle::split_cn $cn] name drive
         set w [axle::cell_width $name $drive]
         set h [axle::spec template cell_height_um]
         set want [format "%.3f BY %.3f" $w $h]

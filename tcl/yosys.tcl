@@ -36,23 +36,16 @@ namespace eval axle::ys {}
 # (tests/test_35_yosys.py requires warnings 0 on them).
 proc axle::ys::justified {} { return {} }
 
-proc axle::ys::split_cn {cn} {
-    if {![regexp {^(.+)_([0-9]+)$} $cn -> name drive] || [catch {axle::cellid $name $drive} id] || $id ne $cn} {
-        axle::fail "yosys: '$cn' is not a cell and drive of the registry"
-    }
-    return [list $name $drive]
-}
-
 # Signal ports (no supply pins) and supply ports of a cell, from the registry.
 proc axle::ys::ports {cn {pg 0}} {
-    lassign [axle::ys::split_cn $cn] name drive
+    lassign [axle::split_cn $cn] name drive
     set all [axle::ports $name]
     if {$pg} { return $all }
     return [lsearch -all -inline -not -regexp $all {^(VGND|VNB|VPB|VPWR)$}]
 }
 
 proc axle::ys::is_input {cn port} {
-    lassign [axle::ys::split_cn $cn] name drive
+    lassign [axle::split_cn $cn] name drive
     if {[axle::celldef $name kind] eq "logic"} {
         return [expr {$port ni [axle::char::out_rails $name]}]
     }
@@ -156,7 +149,7 @@ proc axle::ys::gate {subject cells libs vdir} {
     if {[auto_execok yosys] eq ""} { axle::fail "missing tool: yosys" }
     if {[llength $cells] == 0} { axle::fail "no cell given" }
     if {[llength $libs] == 0} { axle::fail "no Liberty file given" }
-    foreach cn $cells { axle::ys::split_cn $cn }
+    foreach cn $cells { axle::split_cn $cn }
     set dir [axle::builddir run yosys_$subject]
     file delete -force $dir
     file mkdir $dir

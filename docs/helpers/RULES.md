@@ -42,8 +42,8 @@
   limits by count, not seconds. Use `nproc` for parallelism, never a fixed
   count.
 - Words: comments and docs say what was run or read; never claim a check
-  that was not done in full; never say a person did something ("labelled by
-  reading each record"). Cite the specification as "the specification,
+  that was not done in full; name no actor for work done here (write
+  "labelled by reading each record"). Cite the specification as "the specification,
   section N"; reference documents by title and section.
 - Write as the field does: Magic Tcl, KLayout Python, SPICE benches,
   Makefiles. Prefer a tool's own writer/reader to one of ours.
