@@ -65,7 +65,7 @@ proc axle::cellid {name drive} {
 # CN (cell_drive) -> {name drive}
 proc axle::split_cn {cn} {
     if {![regexp {^(.+)_([0-9]+)$} $cn -> name drive]} { axle::fail "cell name '$cn' has no drive suffix" }
-    axle::cellid $name $drive
+    if {[catch {axle::cellid $name $drive} e]} { axle::fail "cell '$cn': [regsub {^axle: } $e {}]" }
     return [list $name $drive]
 }
 
