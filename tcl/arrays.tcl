@@ -8,19 +8,34 @@
 # Cells are read from build/cells/<cn>/<cn>.mag (axle::builddir). Each cell's
 # boundary is its FIXED_BBOX (the areaid.standardc rectangle of the
 # specification, section 2); it must be cell_height_um high and a whole
-# number of site widths wide. Cells abut boundary to boundary in one row,
-# all upright (a double-height cell is not flipped about x); "MY" is the
-# mirror image about a vertical axis (Magic orientation h).
+# number of site widths wide. Cells abut boundary to boundary in one row
+# (the boundary's lower edge on y = 0), in one of four orientations, named
+# as OpenDB names them:
+#   N     upright (R0; Magic: no orientation, reported "0")
+#   MY    mirrored about its vertical axis (FN; Magic "h", reported "0h")
+#   MX    flipped about its horizontal axis (FS; Magic "v", reported
+#         "180h"): the rails of the specification, section 2, are
+#         symmetric about the middle rail (VGND, VPWR, VGND), so a flipped
+#         cell keeps its rails in line with its neighbours'
+#   R180  both (S; Magic "180", reported "180")
+# The LEF's SYMMETRY X Y (the specification, section 4) lets a placer use
+# all four: MX in the flipped rows, R180 where it also mirrors a cell there.
 #
 # The abutment array holds every ordered pair (left, right) of the items
-# {cell, mirrored cell} for all cells of CNLIST side by side, so every cell
-# is beside every cell (both orders, itself included) and beside its own
-# mirror image (on either side). The pairs follow one Eulerian walk of the
-# complete directed graph (with loops) on those items; the walk is cut into
-# chunks no wider than the specification's block.tap_pitch_um (a chunk of
-# one pair is kept whatever its width), consecutive chunks share their joint
-# item so no pair is lost, and a tap cell stands at each row end and between
-# chunks. Returns the name of the assembly. Procs run inside Magic.
+# {cell N, cell MY, cell MX, cell R180} for all cells of CNLIST side by
+# side, so every cell is beside every cell in every orientation (both
+# orders, itself included) and beside each of its own mirror images (on
+# either side): with the three spine cells, 12 items and 144 pairs. The
+# pairs follow one Eulerian walk of the complete directed graph (with loops)
+# on those items; the walk is cut into chunks no wider than the
+# specification's block.tap_pitch_um (a chunk of one pair is kept whatever
+# its width), consecutive chunks share their joint item so no pair is lost,
+# and an upright tap cell (N) stands at each row end and between chunks. The
+# row is written to DIR/abut__<cells>.row, one `<cell> <orientation>` per
+# line, for G3 (axle::lvs_array) and the tests. The assembly of a cell
+# between two taps holds tap, cell and tap, all upright (the flipped and
+# mirrored taps stand beside every cell in the abutment array). Returns the
+# name of the assembly. Procs run inside Magic.
 
 # The tap cell of the specification's physical cells.
 proc axle::tap_cellname {} {
@@ -62,26 +77,61 @@ proc axle::array_loadcell {cn} {
     return [concat $fb $g]
 }
 
+# The orientations of an assembly item: name -> {Magic getcell option,
+# Magic's own name for it (`instance list orientation`), mirror x, mirror y}.
+proc axle::array_orients {} {
+    return {
+        N    {{}  0    0 0}
+        MY   {h   0h   1 0}
+        MX   {v   180h 0 1}
+        R180 {180 180  1 1}
+    }
+}
+
 # Place cell CN (boundary/geometry GEOM) with its boundary's lower-left at
-# internal (X, 0), orientation N or MY; checks where Magic put it.
+# internal (X, 0) in orientation ORIENT (axle::array_orients); checks where
+# Magic put it: the instance's orientation as Magic reports it, its
+# boundary (`instance list abutment`) X 0 X+w h, and its geometry's
+# bounding box, each transformed by the orientation.
 proc axle::array_place {cn geom x orient} {
     lassign $geom fx1 fy1 fx2 fy2 gx1 gy1 gx2 gy2
-    magic::box $x 0 $x 0
-    if {$orient eq "N"} {
-        magic::getcell $cn
-        set tx [expr {$x - $fx1}]
-        set want [list [expr {$tx + $gx1}] [expr {-$fy1 + $gy1}] [expr {$tx + $gx2}] [expr {-$fy1 + $gy2}]]
-    } else {
-        magic::getcell $cn h
-        set tx [expr {$x + $fx2}]
-        set want [list [expr {$tx - $gx2}] [expr {-$fy1 + $gy1}] [expr {$tx - $gx1}] [expr {-$fy1 + $gy2}]]
+    set os [axle::array_orients]
+    if {![dict exists $os $orient]} {
+        axle::fail "array: cell $cn: unknown orientation '$orient' (one of [join [dict keys $os] {, }])"
     }
+    lassign [dict get $os $orient] opt mname mx my
+    magic::box $x 0 $x 0
+    if {$opt eq ""} { magic::getcell $cn } else { magic::getcell $cn $opt }
+    # the cell's boundary goes to X .. X+w, 0 .. h: a point u of the cell
+    # maps to X + (u - fx1) upright, X + (fx2 - u) mirrored; likewise in y
+    set w [expr {$fx2 - $fx1}]
+    set h [expr {$fy2 - $fy1}]
+    if {$mx} {
+        set xs [list [expr {$x + $fx2 - $gx2}] [expr {$x + $fx2 - $gx1}]]
+    } else {
+        set xs [list [expr {$x + $gx1 - $fx1}] [expr {$x + $gx2 - $fx1}]]
+    }
+    if {$my} {
+        set ys [list [expr {$fy2 - $gy2}] [expr {$fy2 - $gy1}]]
+    } else {
+        set ys [list [expr {$gy1 - $fy1}] [expr {$gy2 - $fy1}]]
+    }
+    set want [list [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
     set got [magic::box values]
     if {$got ne $want} {
         axle::fail "array: cell $cn placed at [axle::um $x] um ($orient) has bounding box $got, expected $want (internal units)"
     }
+    set go [magic::instance list orientation]
+    if {$go ne $mname} {
+        axle::fail "array: cell $cn placed at [axle::um $x] um ($orient) has Magic orientation '$go', expected '$mname'"
+    }
+    set ga [magic::instance list abutment]
+    set wa [list $x 0 [expr {$x + $w}] $h]
+    if {$ga ne $wa} {
+        axle::fail "array: cell $cn placed at [axle::um $x] um ($orient) has boundary $ga, expected $wa (internal units)"
+    }
     magic::select clear
-    return [expr {$x + ($fx2 - $fx1)}]
+    return [expr {$x + $w}]
 }
 
 # Build cell NAME from the item list ITEMS ({cn orient} ...) in one row,
@@ -163,7 +213,7 @@ proc axle::array_abut {cnlist dir} {
     set tap [axle::tap_cellname]
     set items {}
     foreach cn $cnlist {
-        lappend items [list $cn N] [list $cn MY]
+        foreach o [dict keys [axle::array_orients]] { lappend items [list $cn $o] }
     }
     set walk [axle::array_pair_walk $items]
     # widths for chunking

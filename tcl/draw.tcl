@@ -164,15 +164,17 @@ proc axle::d::pin {net x y class} {
     label_port $net locali $x $y $class signal
 }
 
-# Label a port on LAYER at (x,y) (a point inside the shape).
+# Label a port on LAYER at (x,y) (a point inside the shape). The class and
+# use are set on the port by its name: without one, Magic sets them on the
+# first label under the box (VPB's point is VPWR's).
 proc axle::d::label_port {net layer x y class use} {
     variable portorder
     set c [axle::u 0.005]
     box [axle::u $x] [axle::u $y] [axle::u $x] [axle::u $y]
     label $net c $layer
     port make
-    port class $class
-    port use $use
+    port $net class $class
+    port $net use $use
 }
 proc axle::d::label_node {net layer x y} {
     box [axle::u $x] [axle::u $y] [axle::u $x] [axle::u $y]

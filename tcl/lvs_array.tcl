@@ -10,8 +10,13 @@
 # assembly is flattened without its labels into a copy, and the copy gets a
 # port on each rail net (VGND and VPWR, on the first cell's rails) and one
 # port per signal pin of every item, named `i<k>_<PIN>` (k the item's place
-# in the row, from 0), put on the pin's li1 shape taken from the cell's LEF
-# (mirrored for an MY item). The extraction of the copy is compared by
+# in the row, from 0), put on the pin's li1 shape taken from the cell's LEF,
+# transformed by the item's orientation (axle::array_orients: x mirrored
+# about the cell's middle for MY and R180, y for MX and R180). The
+# reference does not change with the orientation (a flipped cell holds the
+# same devices and nets); the labels do, so a row file that names an item's
+# orientation wrongly puts its labels on other shapes and the comparison
+# fails. The extraction of the copy is compared by
 # axle::lvs with
 #   .subckt NAME VGND VPWR i0_<pin> ...
 #   every device of every item's reference schematic, internal nets named
@@ -33,7 +38,7 @@ proc axle::lvs_array_items {name dir} {
     if {![file readable $row]} { axle::fail "lvs_array $name: missing row file $row" }
     set items {}
     foreach l [split [string trim [axle::read_file $row]] \n] {
-        if {[llength $l] != 2 || [lindex $l 1] ni {N MY}} {
+        if {[llength $l] != 2 || ![dict exists [axle::array_orients] [lindex $l 1]]} {
             axle::fail "lvs_array $name: unparsed line '$l' in $row"
         }
         lappend items $l
@@ -165,7 +170,9 @@ proc axle::lvs_array_prepare {name dir} {
             if {![dict exists $pins $p]} { axle::fail "lvs_array $name: pin $p of $cn has no li1 shape in its LEF" }
             lassign [dict get $pins $p] a b c d
             set cx [expr {($a + $c) / 2.0}]; set cy [expr {($b + $d) / 2.0}]
-            if {$orient eq "MY"} { set cx [expr {$w - $cx}] }
+            lassign [dict get [axle::array_orients] $orient] - - mx my
+            if {$mx} { set cx [expr {$w - $cx}] }
+            if {$my} { set cy [expr {$h - $cy}] }
             lappend labels [list "i${k}_$p" locali [expr {$x + $cx}] $cy]
             lappend sigports "i${k}_$p"
         }

@@ -1,5 +1,6 @@
-# pins.tcl -- the pin check (gate `pins`): a cell's LEF against its layout
-# and the template of the specification, section 2.
+# pins.tcl -- the pin check (gate `pins`): a cell's LEF against its layout,
+# the template of the specification, section 2, and the LEF conventions of
+# section 4.
 #
 #   axle::pins CN LEF MAG_OR_GDS REPORT          (tclsh or Magic)
 #
@@ -13,6 +14,18 @@
 #   size         SIZE equals the cell's width (the registry's site count
 #                times template.site.width_um) by template.cell_height_um
 #   site         SITE is template.site.name
+#   class        CLASS is axle::lef_class of the cell (spec.json lef:
+#                logic_class, tap_class, fill_class; the specification,
+#                section 4)
+#   symmetry     SYMMETRY's words are those of spec.json lef.symmetry (as
+#                a set, none twice)
+#   lef_pin P    each pin's DIRECTION, USE and SHAPE are those of
+#                axle::lef_pin_convention (section 4: inputs INPUT SIGNAL,
+#                outputs OUTPUT SIGNAL, CLK INPUT CLOCK, VPWR and VGND INOUT
+#                POWER / GROUND with SHAPE ABUTMENT, VPB and VNB INOUT
+#                POWER / GROUND with no SHAPE); a port written as its tied
+#                partner's pin is judged on DIRECTION and USE only (the
+#                SHAPE is the partner's); a miss fails the pin
 #   pin_set      the LEF's pins are exactly axle::ports of the cell, but
 #                that a port tied to another by a 0-ohm resistor of the
 #                reference schematic (the tap's VPWR-VPB, VGND-VNB: one net)
@@ -41,7 +54,8 @@
 # compared in integer nanometres.
 #
 # Report REPORT (default place build/reports/pins/CN.rpt, given by the
-# caller): `verdict: pass|fail`, one `key: value` line per term, then one
+# caller): `verdict: pass|fail`, one `key: value` line per term (class,
+# symmetry and each `lef_pin P` as `<value> (expected <value>)`), then one
 # line per pin `pin NAME: pass|fail <why>`. A missing or garbled input, a
 # tool that does not run or an answer that cannot be parsed fails. The old
 # report is deleted before the inputs are read; on fail the report is
@@ -61,6 +75,48 @@ namespace eval axle::pinchk {
     variable body {VPB VNB}
 }
 
+# The LEF conventions of the specification, section 4 ("as in
+# sky130_fd_sc_hd"), used by the writer (axle::write_lef) and judged here.
+#
+# axle::lef_class NAME: the macro CLASS of cell NAME: spec.json
+# lef.logic_class for a logic or clock cell, lef.tap_class for the tap
+# (dpl_tap), lef.fill_class for the fill (dpl_fill).
+proc axle::lef_class {name} {
+    set kind [axle::celldef $name kind]
+    if {$kind in {logic clock}} { return [axle::spec lef logic_class] }
+    if {[string match dpl_tap $name]} { return [axle::spec lef tap_class] }
+    if {[string match dpl_fill $name]} { return [axle::spec lef fill_class] }
+    axle::fail "cell $name: physical cell that is neither the tap nor the fill has no LEF class in the specification, section 4"
+}
+
+# axle::lef_pin_convention NAME PIN: dict direction, use, shape (LEF words;
+# shape `none`: no SHAPE statement) of PIN of cell NAME:
+#   VPWR, VGND    INOUT, POWER / GROUND, SHAPE ABUTMENT (the rails)
+#   VPB, VNB      INOUT, POWER / GROUND, no SHAPE
+#   CLK           INPUT, CLOCK, no SHAPE: the kit writes every one of its
+#                 CLK pins (45 in sky130_fd_sc_hd.lef) DIRECTION INPUT,
+#                 USE CLOCK; CLK is the cell's precharge clock, `clock :
+#                 true` in its Liberty, fed from the clock net
+#   inputs        INPUT, SIGNAL (both rails of a dual-rail input)
+#   outputs       OUTPUT, SIGNAL
+proc axle::lef_pin_convention {name pin} {
+    switch -- $pin {
+        VPWR { return {direction INOUT use POWER shape ABUTMENT} }
+        VGND { return {direction INOUT use GROUND shape ABUTMENT} }
+        VPB  { return {direction INOUT use POWER shape none} }
+        VNB  { return {direction INOUT use GROUND shape none} }
+    }
+    set kind [axle::celldef $name kind]
+    if {$pin eq "CLK" && $kind eq "logic"} { return {direction INPUT use CLOCK shape none} }
+    foreach {key dir} {inputs INPUT outputs OUTPUT} {
+        foreach s [axle::celldef $name $key] {
+            set rails [expr {$kind eq "logic" ? [list ${s}_T ${s}_F] : [list $s]}]
+            if {$pin in $rails} { return [list direction $dir use SIGNAL shape none] }
+        }
+    }
+    axle::fail "cell $name: '$pin' is not a port of the cell"
+}
+
 proc axle::pins {cn lef layout report} {
     axle::report_delete $report
     set f [dict create verdict fail cell $cn lef $lef layout $layout]
@@ -77,6 +133,8 @@ proc axle::pins {cn lef layout report} {
         set site [axle::spec template site name]
         set grid [axle::spec template pin_access_grid_um]
         set rails [axle::spec template rails]
+        set lclass [axle::lef_class $name]
+        set lsym [axle::spec lef symmetry]
     } e]} {
         set err [string map {"axle: " ""} $e]
     }
@@ -106,6 +164,18 @@ proc axle::pins {cn lef layout report} {
         dict set f site "[dict get $m site] (expected $site)"
         if {[dict get $m site] ne $site} {
             lappend why "SITE is '[dict get $m site]', not $site"
+        }
+        # class and symmetry (the specification, section 4); SYMMETRY's
+        # words are a set (X Y is Y X)
+        set hc [dict get $m class]
+        if {$hc eq ""} { set hc none }
+        dict set f class "$hc (expected $lclass)"
+        if {$hc ne $lclass} { lappend why "CLASS is '$hc', not $lclass" }
+        set hs [dict get $m symmetry]
+        if {$hs eq ""} { set hs none }
+        dict set f symmetry "$hs (expected $lsym)"
+        if {[lsort -unique $hs] ne [lsort -unique $lsym] || [llength $hs] != [llength [lsort -unique $hs]]} {
+            lappend why "SYMMETRY is '$hs', not $lsym"
         }
         # pin set
         set have [dict keys [dict get $m pins]]
@@ -152,6 +222,12 @@ proc axle::pins {cn lef layout report} {
         foreach p [dict keys [dict get $m pins]] {
             set res [axle::pinchk::judge_pin $p [dict get $m pins $p] $g $ports $rails $W]
             lassign $res ok text
+            lassign [axle::pinchk::judge_lef_pin $name $p [dict get $m pins $p] 1] aok afield atext
+            dict set f "lef_pin $p" $afield
+            if {!$aok} {
+                set text "$atext; $text"
+                set ok 0
+            }
             if {$p ni $axle::pinchk::power && $p ni $axle::pinchk::body} { incr nsig }
             lappend pinlines "pin $p: [expr {$ok ? {pass} : {fail}}] $text"
             if {!$ok} { lappend failing $p }
@@ -159,6 +235,14 @@ proc axle::pins {cn lef layout report} {
         dict for {p q} $joined {
             set res [axle::pinchk::judge_pin $p [dict get $m pins $q] $g $ports $rails $W]
             lassign $res ok text
+            # the partner's pin carries this port: its DIRECTION and USE are
+            # judged for this port too; its SHAPE is the partner's own
+            lassign [axle::pinchk::judge_lef_pin $name $p [dict get $m pins $q] 0] aok afield atext
+            dict set f "lef_pin $p" $afield
+            if {!$aok} {
+                set text "$atext; $text"
+                set ok 0
+            }
             lappend pinlines "pin $p: [expr {$ok ? {pass} : {fail}}] written as pin $q (tied in the reference schematic): $text"
             if {!$ok} { lappend failing $p }
         }
@@ -196,7 +280,10 @@ proc axle::pinchk::nm {v} {
 proc axle::pinchk::fmt {n} { return [format %.3f [expr {$n / 1000.0}]] }
 
 # Read a LEF written by Magic. Returns dict macro, size {w h} (nm), site,
-# pins: name -> dict use, direction, rects {{layer x1 y1 x2 y2} ...} (nm).
+# class, symmetry (the words after CLASS and SYMMETRY, "" when absent),
+# pins: name -> dict use, direction, shape ("" when absent), rects {{layer
+# x1 y1 x2 y2} ...} (nm). A statement given twice in the macro or one pin
+# (CLASS, SYMMETRY, SIZE, SITE, DIRECTION, USE, SHAPE) fails.
 proc axle::pinchk::read_lef {path} {
     set fh [open $path r]
     set txt [read $fh]
@@ -207,6 +294,8 @@ proc axle::pinchk::read_lef {path} {
     set macro ""
     set size {}
     set site ""
+    set class ""
+    set symmetry ""
     set pins [dict create]
     set pin ""
     set layer ""
@@ -232,17 +321,21 @@ proc axle::pinchk::read_lef {path} {
                 } else { set bad 1 }
             }
             macro {
-                if {[regexp {^CLASS [A-Z]+( [A-Z]+)? ;$} $l]
-                        || [regexp "^FOREIGN ${nmre}( ${num} ${num})? ;\$" $l]
-                        || [regexp "^ORIGIN ${num} ${num} ;\$" $l]
-                        || [regexp {^SYMMETRY( (X|Y|R90))+ ;$} $l]} {
+                if {[regexp "^FOREIGN ${nmre}( ${num} ${num})? ;\$" $l]
+                        || [regexp "^ORIGIN ${num} ${num} ;\$" $l]} {
+                } elseif {[regexp {^CLASS ([A-Z]+(?: [A-Z]+)?) ;$} $l -> c]} {
+                    if {$class ne ""} { error "CLASS given twice" }
+                    set class $c
+                } elseif {[regexp {^SYMMETRY((?: (?:X|Y|R90))+) ;$} $l -> s]} {
+                    if {$symmetry ne ""} { error "SYMMETRY given twice" }
+                    set symmetry [string trim $s]
                 } elseif {[regexp "^SIZE (${num}) BY (${num}) ;\$" $l -> w h]} {
                     if {$size ne ""} { set bad 1 } else { set size [list [nm $w] [nm $h]] }
                 } elseif {[regexp "^SITE (${nmre}) ;\$" $l -> s]} {
                     if {$site ne ""} { set bad 1 } else { set site $s }
                 } elseif {[regexp "^PIN (${nmre})\$" $l -> pin]} {
                     if {[dict exists $pins $pin]} { error "pin $pin given twice" }
-                    dict set pins $pin [dict create use "" direction "" rects {}]
+                    dict set pins $pin [dict create use "" direction "" shape "" rects {}]
                     set state pin
                 } elseif {$l eq "OBS"} {
                     set state obs
@@ -252,12 +345,16 @@ proc axle::pinchk::read_lef {path} {
                 } else { set bad 1 }
             }
             pin {
-                if {[regexp {^DIRECTION (INPUT|OUTPUT|INOUT|FEEDTHRU)( TRISTATE)? ;$} $l -> d]} {
+                if {[regexp {^DIRECTION ((?:INPUT|OUTPUT|INOUT|FEEDTHRU)(?: TRISTATE)?) ;$} $l -> d]} {
+                    if {[dict get $pins $pin direction] ne ""} { error "DIRECTION given twice in pin $pin" }
                     dict set pins $pin direction $d
                 } elseif {[regexp {^USE (SIGNAL|POWER|GROUND|CLOCK|ANALOG) ;$} $l -> u]} {
+                    if {[dict get $pins $pin use] ne ""} { error "USE given twice in pin $pin" }
                     dict set pins $pin use $u
-                } elseif {[regexp {^SHAPE (ABUTMENT|RING|FEEDTHRU) ;$} $l]
-                        || [regexp "^ANTENNA\[A-Z\]+ ${num}( LAYER ${nmre})? ;\$" $l]} {
+                } elseif {[regexp {^SHAPE (ABUTMENT|RING|FEEDTHRU) ;$} $l -> s]} {
+                    if {[dict get $pins $pin shape] ne ""} { error "SHAPE given twice in pin $pin" }
+                    dict set pins $pin shape $s
+                } elseif {[regexp "^ANTENNA\[A-Z\]+ ${num}( LAYER ${nmre})? ;\$" $l]} {
                 } elseif {$l eq "PORT"} {
                     set state port
                     set layer ""
@@ -287,7 +384,7 @@ proc axle::pinchk::read_lef {path} {
     if {!$ended} { error "$path: no END LIBRARY (truncated, in $state)" }
     if {$size eq ""} { error "$path: MACRO $macro has no SIZE" }
     if {$site eq ""} { error "$path: MACRO $macro has no SITE" }
-    return [dict create macro $macro size $size site $site pins $pins]
+    return [dict create macro $macro size $size site $site class $class symmetry $symmetry pins $pins]
 }
 
 # The candidate mcon squares of a li1 rect: {cx cy} (nm) of every grid point
@@ -428,6 +525,34 @@ proc axle::pinchk::mag_to_gds {cn mag work} {
         lappend bb [nm [axle::um $v]]
     }
     return [list $out $bb]
+}
+
+# Judge a pin's DIRECTION, USE and SHAPE (PD, from read_lef) against
+# axle::lef_pin_convention of port P of cell NAME; SHAPE only when WITHSHAPE
+# (else `any`). Returns {ok field text}: field is `<direction> <use>
+# <shape> (expected <direction> <use> <shape>)` (`none` for a statement the
+# pin lacks; DIRECTION INOUT TRISTATE etc. joined by `_`), text says what
+# differs.
+proc axle::pinchk::judge_lef_pin {name p pd withshape} {
+    set have {}
+    foreach k {direction use shape} {
+        set v [dict get $pd $k]
+        lappend have [expr {$v eq "" ? "none" : [string map {" " _} $v]}]
+    }
+    if {[catch {axle::lef_pin_convention $name $p} c]} {
+        return [list 0 "[join $have { }] (expected not a port)" "not a port of the cell"]
+    }
+    set want [list [dict get $c direction] [dict get $c use] \
+        [expr {$withshape ? [dict get $c shape] : "any"}]]
+    set bad {}
+    foreach k {DIRECTION USE SHAPE} h $have w $want {
+        if {$w ne "any" && $h ne $w} {
+            lappend bad "$k [expr {$h eq {none} ? {missing} : [string map {_ { }} $h]}], expected [expr {$w eq {none} ? {none} : $w}]"
+        }
+    }
+    set field "[join $have { }] (expected [join $want { }])"
+    if {[llength $bad]} { return [list 0 $field [join $bad {; }]] }
+    return [list 1 $field ""]
 }
 
 # Judge one pin from its rects and the layout's answers: {ok text}.

@@ -47,6 +47,7 @@ namespace eval axle {
         nsd.1       0.38  \
         nsd.2       0.38  \
         nsd.5a      0.125 \
+        psd.1       0.38  \
         psd.5a      0.125 \
     ]
 }

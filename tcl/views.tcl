@@ -157,29 +157,52 @@ proc axle::build_cell {name drive corners views} {
     }
 }
 
-# LEF by Magic's own writer (`lef write`, with the class, site and symmetry
-# of the specification, section 2), into lef/CN.lef. The -hide option is not
-# used: it clips a pin to the cell's obstruction outline, and X_T of
-# dpl_nand2_1 then no longer encloses the mcon on its track-grid point.
+# LEF by Magic's own writer (`lef write`), into lef/CN.lef, with the
+# conventions of the specification, section 4, set on the loaded layout by
+# Magic's own commands before it writes: the macro's class (property
+# LEFclass: spec.json lef.logic_class, tap_class or fill_class, by
+# axle::lef_class), SYMMETRY (property LEFsymmetry: lef.symmetry), the site
+# of section 2 (property LEFsite), and each port's DIRECTION, USE and SHAPE
+# (`port NAME class|use|shape`, by axle::lef_pin_convention). The port is
+# named in each `port` command: without a name Magic acts on the first
+# label under the box, and VPB's label shares its point with VPWR's. The
+# -hide option is not used: it clips a pin to the cell's obstruction
+# outline, and X_T of dpl_nand2_1 then no longer encloses the mcon on its
+# track-grid point.
 #
 # A body port tied to its rail inside the cell (a 0-ohm tie of the reference
 # schematic: the tap's VPB to VPWR, VNB to VGND) is the rail's net, and
 # Magic's writer names one pin per net, after the lower port index (VPB,
 # VNB). The body label's port flag is taken off in memory (the .mag keeps
-# it), so that the pin carries the rail's name and USE, as the kit's tap
-# cells do; the pin check (gate pins) judges the tied port on it.
+# it), so that the pin carries the rail's name, USE and SHAPE, as the kit's
+# tap cells do; the pin check (gate pins) judges the tied port on it.
 proc axle::write_lef {cn} {
+    lassign [axle::split_cn $cn] name drive
     set dir [axle::builddir cells $cn]
     load $dir/$cn.mag
     select top cell
+    set removed {}
     foreach {a b} [axle::ties $cn] {
         foreach {rail body} [list $a $b $b $a] {
-            if {$rail in {VPWR VGND} && $body in {VPB VNB}} { port $body remove }
+            if {$rail in {VPWR VGND} && $body in {VPB VNB}} {
+                port $body remove
+                lappend removed $body
+            }
         }
     }
-    property LEFclass CORE
+    # the LEF words of the specification as Magic's port flags
+    set mdir {INPUT input OUTPUT output INOUT bidirectional}
+    set mshape {ABUTMENT abutment none default}
+    foreach p [axle::ports $name] {
+        if {$p in $removed} continue
+        set c [axle::lef_pin_convention $name $p]
+        port $p class [dict get $mdir [dict get $c direction]]
+        port $p use [string tolower [dict get $c use]]
+        port $p shape [dict get $mshape [dict get $c shape]]
+    }
+    property LEFclass [axle::lef_class $name]
     property LEFsite [axle::spec template site name]
-    property LEFsymmetry "Y"
+    property LEFsymmetry [axle::spec lef symmetry]
     set tmpd [file join $dir .lef[pid]]
     file mkdir $tmpd
     set old [pwd]

@@ -334,19 +334,99 @@ def test_real_cells_report(gate, subject):
         assert int(d["rules_run"]) == int(d["rules_expected"]) > 200, rpt.read_text()[:3000]
 
 
+# the orientations of the assemblies (tcl/arrays.tcl): upright, mirrored
+# about the vertical axis, flipped about the horizontal axis, both
+ORIENTS = ["N", "MY", "MX", "R180"]
+
+
 def test_abutment_row_has_every_pair():
     """The abutment array holds every cell beside every cell (both orders)
-    and beside its own mirror image, with a tap at each row end."""
+    in every orientation, so each cell beside each of its own mirror images
+    (MY, the flipped MX, and R180), with a tap at each row end."""
     row_file = BUILD / "arrays" / ("abut__" + "__".join(REAL) + ".row")
     assert row_file.is_file(), f"missing {row_file}"
     row = [tuple(l.split()) for l in row_file.read_text().splitlines() if l.strip()]
     tap = [c for c in SPEC["cells"]["physical"] if c.startswith("dpl_tap_")][0]
     assert row[0] == (tap, "N") and row[-1] == (tap, "N")
+    assert {o for _, o in row} == set(ORIENTS), {o for _, o in row}
     pairs = set(zip(row, row[1:]))
     for a in REAL:
         for b in REAL:
-            assert ((a, "N"), (b, "N")) in pairs, (a, b)
-        assert ((a, "N"), (a, "MY")) in pairs and ((a, "MY"), (a, "N")) in pairs, a
+            for oa in ORIENTS:
+                for ob in ORIENTS:
+                    assert ((a, oa), (b, ob)) in pairs, (a, oa, b, ob)
+        assert ((a, "N"), (a, "MX")) in pairs and ((a, "MX"), (a, "N")) in pairs, a
+
+
+# --- flipped cells in an assembly (tests/cases/drc/flip.tcl) ------------------
+# name, left item, right item, right item moved (grid steps in x), G1 and G2
+# pass. Abutted pairs of a flipped cell pass; the flipped cell one grid step
+# right of its place (a 0.005 um gap between the rails and the implants)
+# fails both gates.
+FLIPS = [
+    ("n_mx", ("dpl_nand2_1", "N"), ("dpl_nand2_1", "MX"), 0, True),
+    ("mx_r180", ("dpl_nand2_1", "MX"), ("dpl_nand2_1", "R180"), 0, True),
+    ("tapmx_mx", ("dpl_tap_1", "MX"), ("dpl_nand2_1", "MX"), 0, True),
+    ("n_mx_gap", ("dpl_nand2_1", "N"), ("dpl_nand2_1", "MX"), 1, False),
+    ("mx_mx_gap", ("dpl_nand2_1", "MX"), ("dpl_nand2_1", "MX"), 1, False),
+]
+
+
+@pytest.fixture(scope="module")
+def flips(tmp_path_factory):
+    """The FLIPS assemblies of dpl_nand2_1 and dpl_tap_1 built (layout only)
+    in a temporary AXLE_BUILD; G1 on each in one Magic run, G2 in tclsh:
+    name -> {gate: (status, report dict)}."""
+    d = tmp_path_factory.mktemp("drc_flips")
+    env = dict(os.environ, AXLE_BUILD=str(d / "build"), AXLE_VIEWS=str(d / "views"))
+    for name in ("dpl_tap", "dpl_nand2"):
+        r = subprocess.run([str(ROOT / "bin" / "axle"), "cell", name, "-drive", "1", "-views", "layout"],
+                           capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL, timeout=900)
+        assert r.returncode == 0, r.stderr
+    body = HEAD + f"source {ROOT / 'tests' / 'cases' / 'drc' / 'flip.tcl'}\n"
+    body += "set g [axle::u [axle::spec template grid_um]]\nif {[catch {\n"
+    for name, left, right, steps, _ in FLIPS:
+        body += (f"    axle_case_flip {name} {{{' '.join(left)}}} {{{' '.join(right)}}}"
+                 f" [expr {{{steps} * $g}}] 0 {d}\n")
+    body += "} e]} { puts stderr $e; exit 1 }\nexit 0\n"
+    script = d / "flips.tcl"
+    script.write_text(body)
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                       capture_output=True, text=True, cwd=d, env=env, stdin=subprocess.DEVNULL, timeout=600)
+    assert r.returncode == 0 and all((d / f"{n}.gds").is_file() for n, *_ in FLIPS), r.stdout[-3000:] + r.stderr
+    # G1 in a Magic run of its own (the gate loads each assembly from its file)
+    body = HEAD
+    for name, *_ in FLIPS:
+        body += f"puts \"RESULT {name} [catch {{axle::drc_magic {name} {d / (name + '.mag')} {d / (name + '.g1.rpt')}}} e]\"\n"
+    body += "exit 0\n"
+    script = d / "flips_g1.tcl"
+    script.write_text(body)
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                       capture_output=True, text=True, cwd=d, env=env, stdin=subprocess.DEVNULL, timeout=600)
+    res = dict(re.findall(r"^RESULT (\S+) (\d)$", r.stdout, re.M))
+    assert len(res) == len(FLIPS), r.stdout[-3000:] + r.stderr
+
+    def g2(name):
+        k = tclsh(KL, d, f"kl_{name}", name, d / f"{name}.gds", name, d / f"{name}.g2.rpt")
+        return name, k.returncode
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(FLIPS), os.cpu_count() or 1))) as ex:
+        kl = dict(ex.map(g2, [n for n, *_ in FLIPS]))
+    return {name: {"G1": (int(res[name]), report_dict(d / f"{name}.g1.rpt")),
+                   "G2": (kl[name], report_dict(d / f"{name}.g2.rpt"))} for name, *_ in FLIPS}
+
+
+@pytest.mark.parametrize("gate", ["G1", "G2"])
+@pytest.mark.parametrize("case", FLIPS, ids=[c[0] for c in FLIPS])
+def test_flipped_cell_in_an_assembly(flips, case, gate):
+    name, _, _, steps, ok = case
+    status, d = flips[name][gate]
+    if ok:
+        assert status == 0 and d["verdict"] == "pass" and d["errors"] == "0", d
+    else:
+        assert status != 0 and d["verdict"] == "fail" and int(d["errors"]) >= 1, d
+        # the gap between the met1 rails is one of the errors
+        assert ("met1.2" if gate == "G1" else "m1.2") in d["rules"], d["rules"]
 
 
 # --- G2: the deck's rule count (rules run against the deck's own list) --------

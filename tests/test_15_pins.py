@@ -2,7 +2,11 @@
 against its layout and the template of the specification, section 2
 (signal pins on li1 enclosing an mcon square on the li1 track grid, power
 pins on met1 over the rails, SIZE and SITE, the pin set of axle::ports),
-and fault D4 of section 12 (a LEF pin moved off its shape).
+the LEF conventions of section 4 (CLASS by cell from spec.json lef,
+SYMMETRY X Y, each pin's DIRECTION, USE and SHAPE: inputs INPUT SIGNAL,
+outputs OUTPUT SIGNAL, CLK INPUT CLOCK, VPWR and VGND INOUT POWER / GROUND
+with SHAPE ABUTMENT, VPB and VNB INOUT POWER / GROUND), and fault D4 of
+section 12 (a LEF pin moved off its shape).
 
 The module builds dpl_nand2_1 (layout, extraction and LEF only) with
 `bin/axle cell dpl_nand2 -drive 1 -views layout` into a temporary AXLE_BUILD
@@ -146,6 +150,15 @@ def grid_rect(text, pin):
 
 
 SIGNAL = ["A_T", "A_F", "B_T", "B_F", "CLK", "X_T", "X_F"]
+LEFSPEC = SPEC["lef"]
+# DIRECTION USE SHAPE of each pin of dpl_nand2_1, as the specification,
+# section 4, words them (`none`: no SHAPE); CLK as the kit writes its clock
+# pins (DIRECTION INPUT, USE CLOCK)
+CONVENTION = {"A_T": "INPUT SIGNAL none", "A_F": "INPUT SIGNAL none", "B_T": "INPUT SIGNAL none",
+              "B_F": "INPUT SIGNAL none", "CLK": "INPUT CLOCK none",
+              "VGND": "INOUT GROUND ABUTMENT", "VNB": "INOUT GROUND none",
+              "VPB": "INOUT POWER none", "VPWR": "INOUT POWER ABUTMENT",
+              "X_T": "OUTPUT SIGNAL none", "X_F": "OUTPUT SIGNAL none"}
 
 
 def write(tmp_path, text, name="x.lef"):
@@ -165,6 +178,10 @@ def test_real_cell_passes(runner, tmp_path, cell, kind):
     assert set(d["pin"]) == set(SIGNAL + ["VGND", "VNB", "VPB", "VPWR"])
     assert all(v[0] == "pass" for v in d["pin"].values()), d["pin"]
     assert d["signal_pins"] == str(len(SIGNAL))
+    assert d["class"] == f"{LEFSPEC['logic_class']} (expected {LEFSPEC['logic_class']})"
+    assert d["symmetry"] == f"{LEFSPEC['symmetry']} (expected {LEFSPEC['symmetry']})"
+    for p, want in CONVENTION.items():
+        assert d[f"lef_pin {p}"] == f"{want} (expected {want})", (p, d[f"lef_pin {p}"])
 
 
 def test_grid_values_from_spec():
@@ -432,3 +449,283 @@ def test_old_report_deleted_first(runner, tmp_path):
     assert r.returncode != 0
     t = rpt.read_text()
     assert t.startswith("verdict: fail\n") and "pin_set" not in t and "missing LEF" in t, t
+
+
+# ---- the LEF conventions of the specification, section 4 ----------------------
+@pytest.fixture(scope="module")
+def fill(tmp_path_factory):
+    d = tmp_path_factory.mktemp("pins_fill")
+    env = dict(os.environ, AXLE_BUILD=str(d / "build"), AXLE_VIEWS=str(d / "views"))
+    r = subprocess.run([str(ROOT / "bin" / "axle"), "cell", "dpl_fill", "-drive", "1", "-views", "layout"],
+                       capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL, timeout=900)
+    assert r.returncode == 0, r.stderr
+    return d / "build" / "cells" / "dpl_fill_1" / "dpl_fill_1.gds"
+
+
+def layout_of(cn, cell, tap, fill):
+    return {"dpl_nand2_1": cell[0], "dpl_tap_1": tap, "dpl_fill_1": fill}[cn]
+
+
+def set_statement(text, pin, word, value):
+    """In PIN's block: the line `<word> ... ;` set to `<word> <value> ;`
+    (added after the PIN line when the pin has none; removed when value is
+    None)."""
+    m = pin_block(text, pin)
+    block = m.group(0)
+    old = re.search(rf"^    {word} [^\n]*;\n", block, re.M)
+    new = "" if value is None else f"    {word} {value} ;\n"
+    if old:
+        block = block[: old.start()] + new + block[old.end():]
+    else:
+        assert value is not None, (pin, word)
+        block = block.replace(f"  PIN {pin}\n", f"  PIN {pin}\n" + new, 1)
+    return text[: m.start()] + block + text[m.end():]
+
+
+def set_macro(text, word, value):
+    t2, n = re.subn(rf"^  {word} [^\n]*;$", f"  {word} {value} ;", text, flags=re.M)
+    assert n == 1, (word, n)
+    return t2
+
+
+@pytest.mark.parametrize("cn", REAL)
+def test_committed_lef_follows_the_conventions(runner, tmp_path, cell, tap, fill, cn):
+    """The committed LEF of each cell passes, with its class (spec.json lef,
+    by cell) and SYMMETRY in the report."""
+    r, d = pins(runner, tmp_path, ROOT / "lef" / f"{cn}.lef", layout_of(cn, cell, tap, fill), cn=cn)
+    assert r.returncode == 0 and d["verdict"] == "pass", d
+    want = {"dpl_nand2_1": LEFSPEC["logic_class"], "dpl_tap_1": LEFSPEC["tap_class"],
+            "dpl_fill_1": LEFSPEC["fill_class"]}[cn]
+    assert d["class"] == f"{want} (expected {want})"
+    assert d["symmetry"] == f"{LEFSPEC['symmetry']} (expected {LEFSPEC['symmetry']})"
+    for p in ("VGND", "VPWR", "VPB", "VNB"):
+        assert f"lef_pin {p}" in d, (cn, p)
+
+
+# one pin wrong, every other pin passes: (pin, LEF word, value or None to drop,
+# what the report says)
+ONE_PIN = [
+    ("VPB", "USE", "GROUND", "USE GROUND, expected POWER"),
+    ("VPB", "USE", None, "USE missing, expected POWER"),
+    ("VPB", "DIRECTION", "INPUT", "DIRECTION INPUT, expected INOUT"),
+    ("VNB", "DIRECTION", None, "DIRECTION missing, expected INOUT"),
+    ("VNB", "USE", "POWER", "USE POWER, expected GROUND"),
+    ("VNB", "SHAPE", "ABUTMENT", "SHAPE ABUTMENT, expected none"),
+    ("X_T", "DIRECTION", "INPUT", "DIRECTION INPUT, expected OUTPUT"),
+    ("X_F", "DIRECTION", "INOUT", "DIRECTION INOUT, expected OUTPUT"),
+    ("A_T", "DIRECTION", "OUTPUT", "DIRECTION OUTPUT, expected INPUT"),
+    ("B_F", "USE", "CLOCK", "USE CLOCK, expected SIGNAL"),
+    ("A_F", "SHAPE", "ABUTMENT", "SHAPE ABUTMENT, expected none"),
+    ("CLK", "USE", "SIGNAL", "USE SIGNAL, expected CLOCK"),
+    ("CLK", "DIRECTION", "INOUT", "DIRECTION INOUT, expected INPUT"),
+    ("VPWR", "SHAPE", None, "SHAPE missing, expected ABUTMENT"),
+    ("VPWR", "USE", "GROUND", "USE GROUND, expected POWER"),
+    ("VGND", "SHAPE", "RING", "SHAPE RING, expected ABUTMENT"),
+    ("VGND", "USE", "POWER", "USE POWER, expected GROUND"),
+    ("VGND", "DIRECTION", "INPUT", "DIRECTION INPUT, expected INOUT"),
+]
+
+
+@pytest.mark.parametrize("pin,word,value,says", ONE_PIN,
+                         ids=[f"{p}-{w}-{v}" for p, w, v, _ in ONE_PIN])
+def test_one_pin_convention_wrong_fails_alone(runner, tmp_path, cell, pin, word, value, says):
+    bad = set_statement(lef_text(), pin, word, value)
+    r, d = pins(runner, tmp_path, write(tmp_path, bad), cell[0])
+    assert r.returncode != 0 and d["verdict"] == "fail", d
+    assert d["failing_pins"] == pin, d["failing_pins"]
+    assert d["pin"][pin][0] == "fail" and says in d["pin"][pin][1], d["pin"][pin]
+    assert all(v[0] == "pass" for k, v in d["pin"].items() if k != pin), d["pin"]
+    have = d[f"lef_pin {pin}"]
+    assert have.endswith(f"(expected {CONVENTION[pin]})") and not have.startswith(CONVENTION[pin] + " ("), have
+    # the macro terms still pass
+    assert d["class"].split(" (")[0] == LEFSPEC["logic_class"] and d["pin_set"] == "same"
+
+
+@pytest.mark.parametrize("sym,ok", [("X Y", True), ("Y X", True), ("Y", False), ("X", False),
+                                    ("X Y R90", False), ("X X Y", False)])
+def test_symmetry(runner, tmp_path, cell, sym, ok):
+    """SYMMETRY's words as a set equal lef.symmetry (X Y): Y alone, X alone,
+    an extra R90 or a word twice fail; the order does not count."""
+    r, d = pins(runner, tmp_path, write(tmp_path, set_macro(lef_text(), "SYMMETRY", sym)), cell[0])
+    assert d["symmetry"] == f"{sym} (expected {LEFSPEC['symmetry']})", d["symmetry"]
+    if ok:
+        assert r.returncode == 0 and d["verdict"] == "pass", d
+    else:
+        assert r.returncode != 0 and d["verdict"] == "fail" and "SYMMETRY" in d["reason"], d
+        assert d["failing_pins"] == "none"
+
+
+def test_symmetry_missing_fails(runner, tmp_path, cell):
+    bad = re.sub(r"^  SYMMETRY [^\n]*\n", "", lef_text(), flags=re.M)
+    r, d = pins(runner, tmp_path, write(tmp_path, bad), cell[0])
+    assert r.returncode != 0 and d["symmetry"].startswith("none (expected"), d
+
+
+@pytest.mark.parametrize("cn,cls", [
+    ("dpl_tap_1", "CORE"), ("dpl_tap_1", "CORE SPACER"),
+    ("dpl_fill_1", "CORE"), ("dpl_fill_1", "CORE WELLTAP"),
+    ("dpl_nand2_1", "CORE WELLTAP"), ("dpl_nand2_1", "BLOCK"),
+])
+def test_wrong_class_fails(runner, tmp_path, cell, tap, fill, cn, cls):
+    """Each cell's CLASS is its own of spec.json lef (logic, tap, fill): the
+    class of another kind fails, while every pin passes."""
+    t = (ROOT / "lef" / f"{cn}.lef").read_text()
+    lef = tmp_path / f"{cn}.lef"
+    lef.write_text(set_macro(t, "CLASS", cls))
+    r, d = pins(runner, tmp_path, lef, layout_of(cn, cell, tap, fill), cn=cn)
+    assert r.returncode != 0 and d["verdict"] == "fail", d
+    assert d["class"].startswith(f"{cls} (expected ") and f"CLASS is '{cls}'" in d["reason"], d
+    assert d["failing_pins"] == "none"
+
+
+def test_class_missing_fails(runner, tmp_path, tap):
+    t = re.sub(r"^  CLASS [^\n]*\n", "", (ROOT / "lef" / "dpl_tap_1.lef").read_text(), flags=re.M)
+    lef = tmp_path / "dpl_tap_1.lef"
+    lef.write_text(t)
+    r, d = pins(runner, tmp_path, lef, tap, cn="dpl_tap_1")
+    assert r.returncode != 0 and d["class"] == f"none (expected {LEFSPEC['tap_class']})", d
+
+
+def test_tap_tied_pin_use_judged_for_both(runner, tmp_path, tap):
+    """The tap's VPWR pin carries VPB (one net): USE GROUND on it fails
+    VPWR and VPB, and VGND (with VNB) still passes."""
+    t = (ROOT / "lef" / "dpl_tap_1.lef").read_text()
+    lef = tmp_path / "dpl_tap_1.lef"
+    lef.write_text(set_statement(t, "VPWR", "USE", "GROUND"))
+    r, d = pins(runner, tmp_path, lef, tap, cn="dpl_tap_1")
+    assert r.returncode != 0 and d["verdict"] == "fail"
+    assert set(d["failing_pins"].split()) == {"VPWR", "VPB"}, d["failing_pins"]
+    assert d["pin"]["VGND"][0] == "pass" and d["pin"]["VNB"][0] == "pass"
+    assert d["lef_pin VPB"] == "INOUT GROUND ABUTMENT (expected INOUT POWER any)", d["lef_pin VPB"]
+
+
+def test_tap_rail_shape_judged_on_the_rail(runner, tmp_path, tap):
+    """SHAPE ABUTMENT dropped from the tap's VGND pin fails VGND; VNB,
+    written as that pin, is judged on DIRECTION and USE only."""
+    t = (ROOT / "lef" / "dpl_tap_1.lef").read_text()
+    lef = tmp_path / "dpl_tap_1.lef"
+    lef.write_text(set_statement(t, "VGND", "SHAPE", None))
+    r, d = pins(runner, tmp_path, lef, tap, cn="dpl_tap_1")
+    assert r.returncode != 0 and d["failing_pins"] == "VGND", d
+    assert "SHAPE missing, expected ABUTMENT" in d["pin"]["VGND"][1]
+
+
+@pytest.mark.parametrize("pin,word,value", [
+    ("VPB", "USE", "POWR"), ("VNB", "DIRECTION", "INOUTT"), ("VPWR", "SHAPE", "ABUT"),
+    ("X_T", "DIRECTION", "OUTPUT INPUT"), ("CLK", "USE", "CLOCK SIGNAL"),
+])
+def test_garbled_convention_line_fails(runner, tmp_path, cell, pin, word, value):
+    """A DIRECTION, USE or SHAPE line that is not LEF fails the check with
+    its line number."""
+    bad = set_statement(lef_text(), pin, word, value)
+    new = f"{word} {value} ;"
+    r, d = pins(runner, tmp_path, write(tmp_path, bad), cell[0])
+    assert r.returncode != 0 and d["verdict"] == "fail"
+    n = [l.strip() for l in bad.splitlines()].index(new) + 1
+    assert f"line {n}: unparsed LEF line '{new}'" in d["reason"], d["reason"]
+
+
+@pytest.mark.parametrize("word,value", [("SYMMETRY", "X Z"), ("SYMMETRY", "XY"), ("CLASS", "CORE WELL TAP"),
+                                        ("CLASS", "core")])
+def test_garbled_macro_line_fails(runner, tmp_path, cell, word, value):
+    bad = set_macro(lef_text(), word, value)
+    r, d = pins(runner, tmp_path, write(tmp_path, bad), cell[0])
+    assert r.returncode != 0 and d["verdict"] == "fail"
+    new = f"{word} {value} ;"
+    n = [l.strip() for l in bad.splitlines()].index(new) + 1
+    assert f"line {n}: unparsed LEF line '{new}'" in d["reason"], d["reason"]
+
+
+@pytest.mark.parametrize("where", ["DIRECTION", "USE", "SHAPE", "CLASS", "SYMMETRY"])
+def test_statement_given_twice_fails(runner, tmp_path, cell, where):
+    """A second DIRECTION, USE or SHAPE in one pin, or a second CLASS or
+    SYMMETRY in the macro, fails (which one counts would be a guess)."""
+    t = lef_text()
+    if where in ("CLASS", "SYMMETRY"):
+        line = re.search(rf"^  {where} [^\n]*\n", t, re.M).group(0)
+        bad = t.replace(line, line + line, 1)
+    else:
+        m = pin_block(t, "VPWR")
+        line = re.search(rf"^    {where} [^\n]*\n", m.group(0), re.M).group(0)
+        bad = t[: m.start()] + m.group(0).replace(line, line + line, 1) + t[m.end():]
+    r, d = pins(runner, tmp_path, write(tmp_path, bad), cell[0])
+    assert r.returncode != 0 and d["verdict"] == "fail"
+    assert f"{where} given twice" in d["reason"], d["reason"]
+
+
+# ---- the summary (scripts/summary.py) re-judges the convention fields ----------
+def summary_of(tmp_path, rpt, cn):
+    d = tmp_path / "sum"
+    (d / "reports" / "pins").mkdir(parents=True, exist_ok=True)
+    dst = d / "reports" / "pins" / f"{cn}.rpt"
+    dst.write_text(Path(rpt).read_text())
+    stamp = d / "check.start"
+    stamp.write_text("")
+    t = os.path.getmtime(dst) - 100
+    os.utime(stamp, (t, t))
+    r = subprocess.run(["python3", str(ROOT / "scripts" / "summary.py"), "--since", str(stamp),
+                        str(d / "reports"), str(dst)], capture_output=True, text=True, timeout=120)
+    return r
+
+
+@pytest.fixture(scope="module")
+def real_reports(tmp_path_factory, runner, cell, tap, fill):
+    d = tmp_path_factory.mktemp("pins_real")
+    out = {}
+    for cn in REAL:
+        r, rep = pins(runner, d, ROOT / "lef" / f"{cn}.lef", layout_of(cn, cell, tap, fill), cn=cn, name=cn)
+        assert r.returncode == 0, rep
+        out[cn] = d / f"{cn}.rpt"
+    return out
+
+
+def edited(tmp_path, rpt, key, value):
+    lines = Path(rpt).read_text().splitlines()
+    hits = [i for i, l in enumerate(lines) if l.split(": ", 1)[0] == key]
+    assert len(hits) == 1, (key, hits)
+    if value is None:
+        del lines[hits[0]]
+    else:
+        lines[hits[0]] = f"{key}: {value}"
+    p = tmp_path / "edited.rpt"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+@pytest.mark.parametrize("cn", REAL)
+def test_summary_passes_the_real_reports(tmp_path, real_reports, cn):
+    r = summary_of(tmp_path, real_reports[cn], cn)
+    assert r.returncode == 0 and "1 reports, 0 failed" in r.stdout, r.stdout + r.stderr
+
+
+# a `verdict: pass` report whose field contradicts the convention:
+# (cell, field, value, the summary's reason names)
+SUMMARY_CASES = [
+    ("dpl_tap_1", "class", f"{LEFSPEC['logic_class']} (expected {LEFSPEC['logic_class']})", "class"),
+    ("dpl_fill_1", "class", f"{LEFSPEC['fill_class']} (expected {LEFSPEC['tap_class']})", "class"),
+    ("dpl_nand2_1", "class", None, "class missing"),
+    ("dpl_nand2_1", "symmetry", "Y (expected Y)", "symmetry"),
+    ("dpl_nand2_1", "symmetry", f"X (expected {LEFSPEC['symmetry']})", "symmetry"),
+    ("dpl_nand2_1", "symmetry", None, "symmetry missing"),
+    ("dpl_nand2_1", "lef_pin VPB", "INOUT GROUND none (expected INOUT GROUND none)", "lef_pin VPB"),
+    ("dpl_nand2_1", "lef_pin VNB", "none GROUND none (expected INOUT GROUND none)", "lef_pin VNB"),
+    ("dpl_nand2_1", "lef_pin X_T", "INPUT SIGNAL none (expected OUTPUT SIGNAL none)", "lef_pin X_T"),
+    ("dpl_nand2_1", "lef_pin X_T", "INPUT SIGNAL none (expected INPUT SIGNAL none)", "lef_pin X_T"),
+    ("dpl_nand2_1", "lef_pin A_F", "OUTPUT SIGNAL none (expected OUTPUT SIGNAL none)", "lef_pin A_F"),
+    ("dpl_nand2_1", "lef_pin CLK", "INPUT SIGNAL none (expected INPUT SIGNAL none)", "lef_pin CLK"),
+    ("dpl_nand2_1", "lef_pin VPWR", "INOUT POWER none (expected INOUT POWER none)", "lef_pin VPWR"),
+    ("dpl_nand2_1", "lef_pin VGND", None, "lef_pin VGND missing"),
+    ("dpl_nand2_1", "lef_pin A_T", "INPUT SIGNAL (expected INPUT SIGNAL none)", "lef_pin A_T"),
+    ("dpl_tap_1", "lef_pin VPB", "INOUT GROUND ABUTMENT (expected INOUT GROUND any)", "lef_pin VPB"),
+]
+
+
+@pytest.mark.parametrize("cn,key,value,says", SUMMARY_CASES,
+                         ids=[f"{c}-{k}-{'drop' if v is None else v.split(' (')[0]}" for c, k, v, _ in SUMMARY_CASES])
+def test_summary_rejudges_the_convention(tmp_path, real_reports, cn, key, value, says):
+    """The summary fails a pass whose class, symmetry or lef_pin field is
+    off the specification (section 4), even when have equals expected (an
+    output's direction from the port order of pins_expected: inputs, CLK,
+    VGND VNB VPB VPWR, outputs)."""
+    r = summary_of(tmp_path, edited(tmp_path, real_reports[cn], key, value), cn)
+    assert r.returncode == 1 and "FAIL (verdict pass, but" in r.stdout and says in r.stdout, r.stdout

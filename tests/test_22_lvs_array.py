@@ -1,8 +1,11 @@
 """Gate G3 on the assemblies (the specification, section 11): axle::lvs_array
-on dpl_nand2_1 between two taps. The cells are built (layout only) into a
-temporary tree; the assembly passes, and a short or a cut that abutment or a
-neighbour makes, a missing row file, a missing LEF and a garbled reference
-line each fail. A report left by an earlier run is gone after a run that
+on dpl_nand2_1 between two taps, and on the abutment array of dpl_nand2_1
+(every orientation beside every orientation: N, MY, the flipped MX and
+R180, tcl/arrays.tcl). The cells are built (layout only) into a temporary
+tree; the assemblies pass, and a short or a cut that abutment or a
+neighbour makes, a row file that names a flipped item's orientation wrongly
+(its labels then stand on other shapes: a reference that omits the flip),
+a missing row file, a missing LEF and a garbled reference line each fail. A report left by an earlier run is gone after a run that
 cannot start (issue 5, item 4): the gate deletes it first and writes a fail
 report naming what is missing."""
 import os
@@ -175,3 +178,54 @@ def test_stale_report_gone_with_nokit(built, tmp_path, call):
         r = run(env, "lvs_array", "taps__dpl_nand2_1", a, rpt, check=False)
     assert r.returncode != 0
     assert not rpt.exists() or report(rpt)[0] == "verdict: fail", rpt.read_text()
+
+
+# ---- the abutment array with flipped cells ----------------------------------
+ABUT = "abut__dpl_nand2_1"
+
+
+@pytest.fixture(scope="module")
+def abut(built):
+    d, env = built
+    run(env, "array_abut", "dpl_nand2_1", d / "abut")
+    return d / "abut", env
+
+
+def test_flipped_array_passes(abut, tmp_path):
+    a, env = abut
+    row = [tuple(l.split()) for l in (a / f"{ABUT}.row").read_text().splitlines()]
+    assert {o for c, o in row if c == "dpl_nand2_1"} == {"N", "MY", "MX", "R180"}
+    r = run(env, "lvs_array", ABUT, a, tmp_path / "g3.rpt", check=False)
+    v, f = report(tmp_path / "g3.rpt")
+    assert r.returncode == 0 and v == "verdict: pass", f
+    assert f["match"] == "yes" and f["port_order"] == "same" and f["property_errors"] == "0"
+
+
+@pytest.mark.parametrize("was,written", [("MX", "N"), ("R180", "MY"), ("MX", "R180"), ("R180", "MX"),
+                                         ("MY", "N")])
+def test_row_omitting_the_flip_fails(abut, tmp_path, was, written):
+    """The first item placed WAS written as WRITTEN in the row file: the
+    reference's labels for it are put on the shapes of the other
+    orientation, and the comparison fails."""
+    a, env = abut
+    b = tmp_path / "abut"
+    shutil.copytree(a, b)
+    rows = (b / f"{ABUT}.row").read_text().splitlines()
+    i = rows.index(f"dpl_nand2_1 {was}")
+    rows[i] = f"dpl_nand2_1 {written}"
+    (b / f"{ABUT}.row").write_text("\n".join(rows) + "\n")
+    r = run(env, "lvs_array", ABUT, b, tmp_path / "g3.rpt", check=False)
+    v, f = report(tmp_path / "g3.rpt")
+    assert r.returncode != 0 and v == "verdict: fail" and f["match"] == "no", f
+
+
+def test_row_unknown_orientation_fails(abut, tmp_path):
+    a, env = abut
+    b = tmp_path / "abut"
+    shutil.copytree(a, b)
+    rows = (b / f"{ABUT}.row").read_text().splitlines()
+    i = rows.index("dpl_nand2_1 MX")
+    rows[i] = "dpl_nand2_1 FS"
+    (b / f"{ABUT}.row").write_text("\n".join(rows) + "\n")
+    r = run(env, "lvs_array", ABUT, b, tmp_path / "g3.rpt", check=False)
+    assert r.returncode != 0 and "unparsed line 'dpl_nand2_1 FS'" in r.stderr

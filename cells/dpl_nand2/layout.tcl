@@ -208,7 +208,8 @@ proc axle::dpl_nand2::layout {drive} {
     maskhint nsdm 0 0 $width [expr {$ynt + $imp}]
     maskhint nsdm 0 [expr {$ynu - $imp}] $width [axle::spec template cell_height_um]
     set impp [axle::rule psd.5a]
-    maskhint psdm 0 [expr {min($ypu, $ypo - 1.00) - $impp}] $width [expr {$ypo + $impp}]
+    set ymid [lindex [axle::spec template rails VPWR_y_um] 0]
+    maskhint psdm 0 [expr {min(min($ypu, $ypo - 1.00) - $impp, $ymid - [axle::rule psd.1] / 2.0)}] $width [expr {$ypo + $impp}]
 
     # ---- p-well body, labels, pins ------------------------------------------
     rect pwell 0 0 $width 1.0
