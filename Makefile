@@ -57,7 +57,7 @@ check:
 	$(MAKE) --no-print-directory -k -j$(NPROC) gates; \
 	$(PYTHON) $(ROOT)/scripts/summary.py --since $(START) $(R) $(EXPECTED)
 
-gates: G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 balance pins yosys
+gates: G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 balance pins yosys compare
 
 # the README's test command: the gates, then the tests (which read the gate
 # reports); both run to the end, and either failing fails the target
@@ -190,9 +190,22 @@ yosys: $(REP_yosys)
 G12: $(foreach c,$(CELLS),$(call STAMP,$(c)))
 	-$(MAKE) --no-print-directory -C $(ROOT)/flow spine3 BUILD=$(BUILD) CELL_GDS_DIR=$(BUILD)/cells
 
+# ---- speed, energy and area beside the kit (the specification, section 16) ----
+# Each logic cell beside the kit cell of the same function and drive
+# (scripts/compare.py: the kit cell extracted from the kit's GDS into the run
+# folder, one bench for both); then docs/compare.md from the reports. A
+# missed target is a field of a passing report (the unmet list holds it); a
+# bench that cannot run fails its report.
+.PHONY: compare
+$(R)/compare/%.rpt: $(call STAMP,%) $(ROOT)/scripts/compare.py
+	-$(PYTHON) $(ROOT)/scripts/compare.py --cell $* --netlist $(call cdir,$*)/$*.pex.spice --report $@
+REP_cmp := $(foreach c,$(LOGIC),$(R)/compare/$(c).rpt)
+compare: $(REP_cmp)
+	$(PYTHON) $(ROOT)/scripts/compare.py --doc $(ROOT)/docs/compare.md $(REP_cmp)
+
 EXPECTED = $(REP_G1) $(REP_G2) $(REP_G3) $(REP_G4) $(REP_G5) $(REP_G6) $(REP_G7) \
            $(REP_G8) $(REP_G9) $(REP_G10) $(REP_G11) $(REP_G12) $(REP_G13) \
-           $(REP_pin) $(REP_bal) $(REP_yosys)
+           $(REP_pin) $(REP_bal) $(REP_yosys) $(REP_cmp)
 
 # ---- every corner of section 5 (not in CI) ------------------------------------
 corners: VIEWS := all

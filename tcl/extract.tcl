@@ -1,6 +1,7 @@
 # extract.tcl -- extraction of one cell for LVS (gate G3) and for simulation.
 #
-#   axle::extract_cell CN DIR
+#   axle::extract_cell CN DIR ?MODELS?
+#   axle::extract_kit KITCN GDS SPICE DIR
 #
 # Loads DIR/CN.mag (or uses cell CN if it is already in memory), flattens it
 # into a copy, extracts the copy and writes
@@ -21,7 +22,7 @@
 #
 # Procs run inside Magic (magic -dnull with the kit's magicrc).
 
-proc axle::extract_cell {cn dir} {
+proc axle::extract_cell {cn dir {models {}}} {
     set dir [file normalize $dir]
     if {![file isdirectory $dir]} { axle::fail "extract $cn: no folder $dir" }
     set before [magic::cellname list allcells]
@@ -110,7 +111,7 @@ proc axle::extract_cell {cn dir} {
         if {$p eq ""} {
             axle::fail "extract $cn: no '.subckt $cn' line with ports in the $kind netlist ($dir/$cn.$kind.spice)"
         }
-        set devs [axle::extract_check_models $cn $kind $txt]
+        set devs [axle::extract_check_models $cn $kind $txt $models]
         if {$kind eq "lvs"} { set ports $p }
         if {$kind eq "pex" && $p ne $ports} {
             axle::fail "extract $cn: port order of $cn.pex.spice ($p) differs from $cn.lvs.spice ($ports)"
@@ -198,9 +199,13 @@ proc axle::spice_ports {txt name} {
 }
 
 # Every device line of an extracted netlist must name one of the kit models of
-# the specification (full sky130_fd_pr__ names); returns the device count.
-proc axle::extract_check_models {cn kind txt} {
-    set models [list [axle::spec template devices nfet] [axle::spec template devices pfet]]
+# the specification (full sky130_fd_pr__ names), or of MODELS when given (a
+# kit cell: the models of the kit's own netlist, axle::extract_kit);
+# returns the device count.
+proc axle::extract_check_models {cn kind txt {models {}}} {
+    if {$models eq {}} {
+        set models [list [axle::spec template devices nfet] [axle::spec template devices pfet]]
+    }
     set count 0
     foreach l [split $txt \n] {
         if {![regexp -nocase {^\s*[XM]\S*\s} $l]} continue
@@ -215,4 +220,55 @@ proc axle::extract_check_models {cn kind txt} {
         incr count
     }
     return $count
+}
+
+# The kit cell of the comparison of the specification, section 16: KITCN
+# read from the kit's own GDS (GDS) and extracted by axle::extract_cell, the
+# flow of the library's cells (same extraction style, every parasitic
+# capacitance, flattened ext2spice), into DIR (the build tree; nothing of
+# the kit cell enters the library). The extraction is held against the
+# kit's own netlist of the cell (SPICE, the .subckt KITCN of the kit's
+# SPICE library): the device lines may name only the models that netlist
+# names, and the port names and the device count must equal its own. A cell
+# missing from either file, or a missing file, fails the call.
+proc axle::extract_kit {kitcn gds spice dir} {
+    if {![file readable $gds]} { axle::fail "extract_kit $kitcn: missing kit GDS $gds" }
+    if {![file readable $spice]} { axle::fail "extract_kit $kitcn: missing kit netlist $spice" }
+    set txt [axle::read_file $spice]
+    set ports [axle::spice_ports $txt $kitcn]
+    if {$ports eq ""} { axle::fail "extract_kit $kitcn: the cell is not in the kit netlist $spice" }
+    set models {}
+    set ndev 0
+    set in 0
+    foreach l [split [string map {"\r" ""} $txt] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $l -> nm]} { set in [string equal $nm $kitcn]; continue }
+        if {!$in} continue
+        if {[regexp -nocase {^\s*\.ends} $l]} break
+        if {![regexp -nocase {^\s*[XM]\S*\s} $l]} continue
+        set m ""
+        foreach w $l {
+            if {[string first = $w] >= 0} break
+            set m $w
+        }
+        if {$m ni $models} { lappend models $m }
+        incr ndev
+    }
+    if {$ndev == 0} { axle::fail "extract_kit $kitcn: no device line in the kit netlist $spice" }
+    axle::say "extract_kit $kitcn: reading $gds"
+    magic::gds readonly true
+    magic::gds read $gds
+    if {[lsearch -exact [magic::cellname list allcells] $kitcn] < 0} {
+        axle::fail "extract_kit $kitcn: the cell is not in the kit GDS $gds"
+    }
+    magic::load $kitcn
+    file mkdir $dir
+    set r [axle::extract_cell $kitcn $dir $models]
+    if {[lsort [dict get $r ports]] ne [lsort $ports]} {
+        axle::fail "extract_kit $kitcn: extracted ports [lsort [dict get $r ports]] differ from the kit netlist's [lsort $ports] ($spice)"
+    }
+    if {[dict get $r devices] != $ndev} {
+        axle::fail "extract_kit $kitcn: [dict get $r devices] devices extracted, the kit netlist $spice has $ndev"
+    }
+    axle::say "extract_kit $kitcn: [dict get $r devices] devices, ports [dict get $r ports], [file join $dir $kitcn.pex.spice]"
+    return $r
 }

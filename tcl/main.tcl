@@ -18,7 +18,7 @@ if {[catch {
     set calls {cell family lint tile
                array_between_taps array_abut drc_magic drc_klayout lvs lvs_array
                xor_hd pins func dc_tap dc_fill balance g6 g7 liberty_compare g9
-               merge_liberty write_verilog yosys}
+               merge_liberty write_verilog yosys extract_kit}
     if {$call ni $calls} {
         axle::fail "unknown call '$call'"
     }
