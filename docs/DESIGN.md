@@ -21,7 +21,7 @@ expected report (a missing or garbled one fails the run).
 
 | gate | subjects | call |
 |---|---|---|
-| G1, G2 | each cell between two `dpl_tap_1` (`taps__<cn>`), and the abutment array of all cells (`abut__<cells>`) | `axle::drc_magic`, `axle::drc_klayout` |
+| G1, G2 | each cell between two `dpl_tap_1` (`taps__<cn>`), and the abutment array of all cells in the four orientations N, MY, MX and R180, every ordered pair side by side (`abut__<cells>`) | `axle::drc_magic`, `axle::drc_klayout` |
 | G3 | each cell, and each assembly of G1 | `axle::lvs` (Magic extraction against `cells/<cell>/<cn>.ref.spice`, netgen with `scripts/netgen_setup.tcl`: the kit's sky130A setup, then parallel merging off for the template fets, so that each device of a parallel pair is compared on its own); `axle::lvs_array` for an assembly (reference written from the cells' schematics) |
 | G4 | each logic cell at each CI corner | `axle::func` |
 | G5 | tap and fill | `axle::dc_tap`, `axle::dc_fill` |
@@ -33,7 +33,8 @@ expected report (a missing or garbled one fails the run).
 | G11 | each cell's GDS against every sky130_fd_sc_hd cell | `axle::xor_hd` |
 | G12 | the block spine3 | `make -C flow spine3` |
 | G13 | each cell's generator netlist | `axle::lint` |
-| pins | each cell's committed LEF against its layout (section 2 pin rules) | `axle::pins` |
+| pins | each cell's committed LEF against its layout (section 2 pin rules) and the LEF conventions of section 4 (CLASS, SYMMETRY, each pin's DIRECTION, USE and the rails' SHAPE ABUTMENT) | `axle::pins` |
+| compare | each logic cell beside its kit cell (section 16); a missed delay target is a field of a passing report and a row of docs/unmet.tsv | `scripts/compare.py` (the kit cell extracted by `axle::extract_kit`); writes docs/compare.md |
 | balance | each logic cell (section 8; a miss is listed, not failed) | `axle::balance` |
 | yosys | the merged Liberty files and the Verilog models, read as a synthesis user reads them (`read_liberty -lib`, `read_verilog`, `read_slang`, `hierarchy -check`) | `axle::yosys` |
 
@@ -50,7 +51,8 @@ change with the neighbours.
 | cells.tcl | the cell registry, port order, function, generator netlist (.cdl) |
 | calls.tcl | the user calls of section 1 and their argument checks |
 | devices.tcl, draw.tcl | device placement through `magic::gencell`, wiring, rails, pins |
-| views.tcl | `.mag`, GDS, LEF, extraction |
+| views.tcl | `.mag`, GDS, LEF (Magic's `lef write`; class, symmetry and port use set on the layout) |
+| extract.tcl | extraction (`axle::extract_cell`), and the kit cell of section 16 from the kit's GDS (`axle::extract_kit`, into the run folder only) |
 | drc.tcl, lvs.tcl, xor (scripts/) | gates G1, G2, G3, G11 |
 | char.tcl, liberty.tcl, verilog.tcl | characterization (section 6), Liberty, Verilog model |
 | func.tcl, balance.tcl, dc.tcl | gates G4, G5 and the balance report (sections 7, 8) |
@@ -77,6 +79,13 @@ schematic written from the circuit).
   contradicts a `pass` fails the run.
 - `build/arrays/`: cells between two taps, abutment arrays.
 - `build/blocks/<block>/`: the routed block.
+- `build/run/compare_<cn>/`: the section 16 bench of one cell (deck, log), `kit/` (the kit cell's extraction) and `openroad/` (the LEF sizes and kit Liberty figures read by OpenROAD).
+
+## Placement
+`tests/test_62_place.py` runs OpenROAD's own `global_placement` and
+`detailed_placement` on a netlist of the library's cells on `axle_dh` rows
+(both row orientations in use) and checks the placed DEF; with a copy of the
+LEF whose symmetry is `Y` alone, `detailed_placement` fails (DPL-0036).
 
 ## Characterization (tcl/char.tcl)
 One ngspice per cell and corner (`ngspice -p`, driven through `alter`).
