@@ -105,26 +105,26 @@ library ("axle__ss_n40C_1v60") {
     }
     cell ("dpl_nand2_1") {
         area : 30.0288000000;
-        cell_leakage_power : 0.0164392525;
+        cell_leakage_power : 0.0164392729;
         leakage_power () {
             when : "!A_T&A_F&!B_T&B_F&CLK";
-            value : 0.0148395687;
+            value : 0.0148396058;
         }
         leakage_power () {
             when : "!A_T&A_F&B_T&!B_F&CLK";
-            value : 0.0148394404;
+            value : 0.0148394544;
         }
         leakage_power () {
             when : "A_T&!A_F&!B_T&B_F&CLK";
-            value : 0.0148392987;
+            value : 0.0148393468;
         }
         leakage_power () {
             when : "A_T&!A_F&B_T&!B_F&CLK";
-            value : 0.0148394803;
+            value : 0.0148394817;
         }
         leakage_power () {
             when : "!A_T&!A_F&!B_T&!B_F&!CLK";
-            value : 0.0228384744;
+            value : 0.0228384756;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -281,6 +281,52 @@ library ("axle__ss_n40C_1v60") {
                         "0.0459577427, 0.0535800637, 0.0731100269, 0.1222590231, 0.2663252223");
                 }
             }
+            timing () {
+                related_pin : "A_T";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.2021795036, 0.2186139330, 0.2605424642, 0.3626196217, 0.6405053563", \
+                        "0.2204331260, 0.2368675726, 0.2787965654, 0.3808752566, 0.6587669633", \
+                        "0.2846699044, 0.3011048505, 0.3430098618, 0.4450069010, 0.7228987185", \
+                        "0.4321406896, 0.4493450430, 0.4924984225, 0.5954267771, 0.8734568993", \
+                        "0.6687218872, 0.6888717453, 0.7369328610, 0.8446101598, 1.1250548355");
+                }
+                rise_transition ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.0494755702, 0.0647226560, 0.1084404844, 0.2318476468, 0.6122349771", \
+                        "0.0494725435, 0.0647187868, 0.1084402880, 0.2318481028, 0.6122348731", \
+                        "0.0494724201, 0.0647650244, 0.1084774471, 0.2318939738, 0.6122410701", \
+                        "0.0530303176, 0.0683268143, 0.1116803261, 0.2336061015, 0.6125028585", \
+                        "0.0654725939, 0.0808579376, 0.1233328467, 0.2418093781, 0.6162806385");
+                }
+            }
+            timing () {
+                related_pin : "B_T";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.1988270485, 0.2153017070, 0.2572727498, 0.3592424493, 0.6369128254", \
+                        "0.2173722428, 0.2338472770, 0.2758181900, 0.3777857115, 0.6554573304", \
+                        "0.2755402452, 0.2920133757, 0.3339573799, 0.4358739209, 0.7135587972", \
+                        "0.4076599140, 0.4250384334, 0.4684653867, 0.5715757902, 0.8495006877", \
+                        "0.6271685501, 0.6474849018, 0.6961193904, 0.8047118928, 1.0851385249");
+                }
+                rise_transition ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.0495128815, 0.0648209182, 0.1084217141, 0.2316991952, 0.6121538789", \
+                        "0.0495118018, 0.0648260106, 0.1084222698, 0.2317013011, 0.6121550958", \
+                        "0.0495880331, 0.0648562695, 0.1085032218, 0.2317589618, 0.6121635121", \
+                        "0.0534922383, 0.0688605510, 0.1121117953, 0.2337535447, 0.6124768158", \
+                        "0.0653442050, 0.0812682424, 0.1243883884, 0.2428618122, 0.6159481646");
+                }
+            }
         }
         pin ("X_F") {
             direction : "output";
@@ -351,6 +397,52 @@ library ("axle__ss_n40C_1v60") {
                         "0.0427375562, 0.0505665064, 0.0706436565, 0.1207371307, 0.2656578437", \
                         "0.0427692328, 0.0505924948, 0.0706943245, 0.1208177358, 0.2656853966", \
                         "0.0462378653, 0.0539009790, 0.0733619551, 0.1223136993, 0.2661875439");
+                }
+            }
+            timing () {
+                related_pin : "A_F";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.2005562002, 0.2168514884, 0.2585376857, 0.3602230686, 0.6378407655", \
+                        "0.2187949283, 0.2350906097, 0.2767772916, 0.3784638983, 0.6560862376", \
+                        "0.2831584901, 0.2994541242, 0.3411116364, 0.4427167171, 0.7203347864", \
+                        "0.4305982777, 0.4476763621, 0.4905977982, 0.5931622781, 0.8709231762", \
+                        "0.6664090498, 0.6864690212, 0.7343311975, 0.8415920155, 1.1217075853");
+                }
+                rise_transition ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.0497503356, 0.0650471301, 0.1085404031, 0.2317939301, 0.6124965665", \
+                        "0.0497629459, 0.0650542974, 0.1085430021, 0.2317959408, 0.6124967293", \
+                        "0.0498923178, 0.0651463455, 0.1086156283, 0.2318527704, 0.6125070205", \
+                        "0.0534550870, 0.0686755577, 0.1118472632, 0.2336126547, 0.6127557163", \
+                        "0.0662261479, 0.0816218514, 0.1236770186, 0.2417640605, 0.6165085650");
+                }
+            }
+            timing () {
+                related_pin : "B_F";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.1703153210, 0.1848297428, 0.2229760376, 0.3206325759, 0.5965112167", \
+                        "0.1898979030, 0.2044110802, 0.2425553344, 0.3402142528, 0.6161030897", \
+                        "0.2565274810, 0.2710436539, 0.3091267164, 0.4066921572, 0.6826276183", \
+                        "0.4033395634, 0.4187186578, 0.4582004438, 0.5568176776, 0.8328725127", \
+                        "0.6388984195, 0.6566526078, 0.7004744037, 0.8035409992, 1.0812395997");
+                }
+                rise_transition ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.0439882328, 0.0580707369, 0.1004655818, 0.2253308828, 0.6100416300", \
+                        "0.0440014781, 0.0580437761, 0.1005192862, 0.2253287077, 0.6100469591", \
+                        "0.0440647709, 0.0582734703, 0.1006460721, 0.2254307905, 0.6100652976", \
+                        "0.0479992231, 0.0621532151, 0.1040853394, 0.2272656311, 0.6102862965", \
+                        "0.0579805282, 0.0724704974, 0.1144318099, 0.2346001726, 0.6129018038");
                 }
             }
         }

@@ -26,13 +26,33 @@ arc's load. The vectors: WARMUP periods (the last two of the walk), then the
 walk, so that every ordered pair of vectors appears once from period WARMUP
 on.
 
-Arc: CLK -> <out>_T rising (timing_type rising_edge, cell_rise) at the table
-point index_1[ARC_I], index_2[ARC_J] (unequal indices, so that a table with
-its axes exchanged is caught). Measured at every evaluation from period
-WARMUP on whose vector raises the rail: CLK's rising 50 % point to the
-rail's rising 50 % point, which must lie within that evaluate phase (before
-CLK's falling 50 % point). The figure compared is the largest of those
-(the table holds the worst over vectors).
+Arcs, each at the table point index_1[ARC_I], index_2[ARC_J] (unequal
+indices, so that a table with its axes exchanged is caught), each with its
+own stream bench (one ngspice run each):
+
+- CLK -> <out>_T rising (timing_type rising_edge, cell_rise), CLK at the
+  table's transition. Measured at every evaluation from period WARMUP on
+  whose vector raises the rail: CLK's rising 50 % point to the rail's
+  rising 50 % point, which must lie within that evaluate phase (before
+  CLK's falling 50 % point).
+- One evaluate-through arc (the specification, section 6: combinational,
+  positive_unate, cell_rise of the output rail's timing group related to the
+  input rail): the first of the cell's arcs, found here from the cell's
+  truth table (through_arcs: input rail r, high under vector v, and output
+  o whose value changes when r's input is flipped with the other inputs
+  kept; the arc goes to the rail of o that v raises), in input order, T
+  rail first. Its stream is the one above with CLK at the section 7 input
+  slew (functional.input_slew_ns) and r arriving late in every period in
+  which r is high: its ramp, of the table's transition, starts
+  input_lead_ns after CLK's rising ramp has ended (CLK already high); it
+  falls with CLK as the other rails do. Measured at every evaluation from
+  period WARMUP on whose vector is one of the arc's: r's rising 50 % point
+  to the output rail's rising 50 % point, which must lie after r starts to
+  rise and before CLK's falling 50 % point.
+
+The figure of each arc is the largest of its measured evaluations (the
+table holds the worst over vectors); the verdict passes when both lie
+within the tolerance of their table entries.
 
 usage: resim.py --cell dpl_nand2_1 --netlist N.pex.spice --lib L.lib
                 [--corner tt_025C_1v80] [--report R.rpt] [--rundir D]
@@ -48,7 +68,12 @@ Report fields: cell, corner, netlist, liberty, arc, clk_transition_ns,
 load_pf, period_ns, input_lead_ns, input_slew_ns, warmup_periods, vectors
 (the count of input vectors in the stream), stream (the vector of each
 period), evaluations (the count measured), eval_<period>: <pair> <ns> for
-each, table_ns, resim_ns (the largest eval), diff_ns, allowed_ns; or error.
+each, table_ns, resim_ns (the largest eval), diff_ns, allowed_ns; then the
+evaluate-through arc's: thru_arc, thru_input_transition_ns, thru_load_pf,
+thru_clk_transition_ns, thru_late_start_ns (the start of r's ramp after
+CLK's rising 50 % point), thru_vectors (the arc's vectors), thru_evaluations,
+thru_eval_<period>: <pair> <ns>, thru_table_ns, thru_resim_ns, thru_diff_ns,
+thru_allowed_ns; or error.
 """
 import argparse
 import json
@@ -81,8 +106,9 @@ class Fail(Exception):
 
 # --- Liberty (a small reader of its own) ------------------------------------
 
-def liberty_table(path, cell, pin, timing_type, table):
-    """Rows of TABLE in the timing group of PIN with TIMING_TYPE."""
+def liberty_table(path, cell, pin, timing_type, table, related=None):
+    """Rows of TABLE in the timing group of PIN with TIMING_TYPE (and
+    related_pin RELATED when given); two such groups fail."""
     if not os.path.isfile(path):
         raise Fail("missing Liberty file %s" % path)
     with open(path) as f:
@@ -103,13 +129,21 @@ def liberty_table(path, cell, pin, timing_type, table):
             tt = re.search(r'\btiming_type\s*:\s*"?(\w+)"?\s*;', tbody)
             if not tt or tt.group(1) != timing_type:
                 continue
+            if related is not None:
+                rp = re.search(r'\brelated_pin\s*:\s*"?(\w+)"?\s*;', tbody)
+                if not rp or rp.group(1) != related:
+                    continue
             gm = re.search(r'\b%s\s*\(\s*"?[\w]*"?\s*\)\s*\{' % table, tbody)
             if not gm:
                 continue
             gbody = group_body(tbody, gm.end() - 1, path)
+            if found is not None:
+                raise Fail("Liberty %s: two %s groups with %s of %s pin %s%s"
+                           % (path, timing_type, table, cell, pin, "" if related is None else " related to " + related))
             found = parse_table(gbody, path)
     if found is None:
-        raise Fail("Liberty %s: no %s of %s pin %s (%s)" % (path, table, cell, pin, timing_type))
+        raise Fail("Liberty %s: no %s of %s pin %s (%s%s)" % (path, table, cell, pin, timing_type,
+                                                          "" if related is None else " from " + related))
     return found
 
 
@@ -204,6 +238,35 @@ foreach v [axle::vectors $n] {
     return name, d
 
 
+def through_arcs(d):
+    """Evaluate-through arcs from the truth table D (cell_definition): a
+    list of (input rail, output rail, [vector indices]) in input order, T
+    rail before F rail, vectors in binary order. Rail r of input j is high
+    under vector v when v's bit j is 1 (T) or 0 (F); the arc goes to the
+    rail of output o that v raises (o_T when o is 1) when o's value changes
+    with bit j flipped (the Boolean difference)."""
+    index = {tuple(bits): n for n, (bits, _) in enumerate(d["vectors"])}
+    arcs = []
+    for j, name in enumerate(d["inputs"]):
+        for pol, rail in ((1, "T"), (0, "F")):
+            for n, (bits, outs) in enumerate(d["vectors"]):
+                if bits[j] != pol:
+                    continue
+                flip = list(bits)
+                flip[j] = 1 - pol
+                other = d["vectors"][index[tuple(flip)]][1]
+                for m, o in enumerate(d["outputs"]):
+                    if outs[m] != other[m]:
+                        key = ("%s_%s" % (name, rail), "%s_%s" % (o, "T" if outs[m] else "F"))
+                        for a in arcs:
+                            if (a[0], a[1]) == key:
+                                a[2].append(n)
+                                break
+                        else:
+                            arcs.append((key[0], key[1], [n]))
+    return arcs
+
+
 # --- the stream --------------------------------------------------------------
 
 def pair_walk(n):
@@ -238,7 +301,8 @@ def stream(n, warmup=WARMUP):
 
 
 def measured(seq, raises, warmup=WARMUP):
-    """Periods k >= WARMUP whose vector raises the rail, with their pairs."""
+    """Periods k >= WARMUP whose vector raises the rail (for an
+    evaluate-through arc: is one of the arc's vectors), with their pairs."""
     return [(k, seq[k - 1], seq[k]) for k in range(warmup, len(seq)) if raises[seq[k]]]
 
 
@@ -250,8 +314,11 @@ def worst_over_evaluations(values):
     return max(vals)
 
 
-def timing(sp, corner, clk_slew):
-    """Times of the stream (ns): dict T, R (CLK ramp), Ri (input ramp), lead."""
+def timing(sp, corner, clk_slew, late_slew=None):
+    """Times of the stream (ns): dict T, R (CLK ramp), Ri (input ramp), lead;
+    with LATE_SLEW (an evaluate-through arc's input transition) also Rl (the
+    late rail's ramp) and start (its start after CLK's rising 50 % point:
+    CLK's half ramp, then input_lead_ns)."""
     per = sp["functional"]["period_ns"]
     if corner not in per:
         raise Fail("corner %s: the specification gives no functional period (functional.period_ns)" % corner)
@@ -263,6 +330,14 @@ def timing(sp, corner, clk_slew):
     if t["R"] >= t["T"] / 2 or t["lead"] + t["Ri"] >= t["T"] / 2:
         raise Fail("corner %s: CLK ramp %.4g ns or input lead %.4g ns does not fit the half period %.4g ns"
                    % (corner, t["R"], t["lead"], t["T"] / 2))
+    if late_slew is not None:
+        t["Rl"] = late_slew / frac
+        t["start"] = t["R"] / 2 + t["lead"]
+        # the late ramp ends inside the evaluate phase, before CLK's fall
+        # ramp starts
+        if t["start"] + t["Rl"] >= t["T"] / 2 - t["R"] / 2:
+            raise Fail("corner %s: a late rail of %.4g ns transition starting %.4g ns after CLK does not fit "
+                       "the half period %.4g ns" % (corner, late_slew, t["start"], t["T"] / 2))
     return t
 
 
@@ -270,13 +345,16 @@ def pwl(points):
     return "PWL(" + " ".join("%.9gn %.6g" % p for p in points) + ")"
 
 
-def deck(cell, d, netlist, corner, sp, clk_slew, load_pf, seq, evals, node_of):
+def deck(cell, d, netlist, corner, sp, clk_slew, load_pf, seq, evals, node_of, late=None):
     """The bench text: one copy of the cell, the stream SEQ (vector indices
-    per period), .meas lines d<k> for each measured period k of EVALS."""
+    per period), .meas lines d<k> for each measured period k of EVALS (CLK
+    to d["rail"]). LATE: (input rail, its transition) of an
+    evaluate-through arc: that rail rises late (timing()), and the .meas
+    lines are t<k>, from its rise to d["rail"]'s."""
     c = sp["corners"][corner]
     vdd = c["vdd"]
     h = sp["liberty"]["delay_threshold_pct"] / 100.0 * vdd
-    tm = timing(sp, corner, clk_slew)
+    tm = timing(sp, corner, clk_slew, None if late is None else late[1])
     T, R, Ri, lead = tm["T"], tm["R"], tm["Ri"], tm["lead"]
     n = len(seq)
     ck = [(0, 0)]
@@ -290,13 +368,19 @@ def deck(cell, d, netlist, corner, sp, clk_slew, load_pf, seq, evals, node_of):
             for k in range(n):
                 bit = d["vectors"][seq[k]][0][j]
                 if (bit == 1) == (rail == "T"):
-                    ti, tf = k * T + T / 2 - lead, (k + 1) * T
-                    pts += [(ti - Ri / 2, 0), (ti + Ri / 2, vdd), (tf - Ri / 2, vdd), (tf + Ri / 2, 0)]
+                    tf = (k + 1) * T
+                    if late is not None and late[0] == "%s_%s" % (name, rail):
+                        t0 = k * T + T / 2 + tm["start"]
+                        pts += [(t0, 0), (t0 + tm["Rl"], vdd), (tf - Ri / 2, vdd), (tf + Ri / 2, 0)]
+                    else:
+                        ti = k * T + T / 2 - lead
+                        pts += [(ti - Ri / 2, 0), (ti + Ri / 2, vdd), (tf - Ri / 2, vdd), (tf + Ri / 2, 0)]
             rails["%s_%s" % (name, rail)] = pts
     tstop = n * T + T / 4
     lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     out = ["* G10 independent bench: %s %s, clocked vector stream of %d periods of %g ns," % (cell, corner, n, T),
-           "* CLK transition %g ns, load %g pF on each output rail" % (clk_slew, load_pf),
+           "* CLK transition %g ns, load %g pF on each output rail" % (clk_slew, load_pf)
+           + ("" if late is None else ", %s late (transition %g ns)" % late),
            '.lib "%s" %s' % (lib, c["models"]),
            '.include "%s"' % os.path.abspath(netlist),
            ".temp %g" % c["temp_c"],
@@ -319,10 +403,15 @@ def deck(cell, d, netlist, corner, sp, clk_slew, load_pf, seq, evals, node_of):
     out.append(".tran 1p %.6gn 0 %s" % (tstop, TMAX))
     for k, _, _ in evals:
         # counting starts a quarter period into period k (CLK low, the rail
-        # precharged low), so RISE=1 is this evaluation's edge
+        # precharged low, the late rail low), so RISE=1 is this
+        # evaluation's edge
         td = k * T + T / 4
-        out.append(".meas tran d%d TRIG v(ck) VAL=%g TD=%.6gn RISE=1 TARG v(%s) VAL=%g TD=%.6gn RISE=1"
-                   % (k, h, td, node_of(d["rail"]), h, td))
+        if late is None:
+            out.append(".meas tran d%d TRIG v(ck) VAL=%g TD=%.6gn RISE=1 TARG v(%s) VAL=%g TD=%.6gn RISE=1"
+                       % (k, h, td, node_of(d["rail"]), h, td))
+        else:
+            out.append(".meas tran t%d TRIG v(%s) VAL=%g TD=%.6gn RISE=1 TARG v(%s) VAL=%g TD=%.6gn RISE=1"
+                       % (k, conn[late[0]], h, td, node_of(d["rail"]), h, td))
     out.append(".end")
     return "\n".join(out) + "\n"
 
@@ -336,8 +425,9 @@ BAD_LINE = re.compile(r"(^|\s)error|could not find|singular matrix|timestep too 
                       r"not a valid|ignored|no such|unknown", re.I)
 
 
-def run_bench(text, rundir, evals, T):
-    """Run the deck in RUNDIR; returns the delay (ns) per measured period."""
+def run_bench(text, rundir, evals, T, prefix="d", window=None):
+    """Run the deck in RUNDIR; returns the delay (ns) per measured period
+    (read_measurements with PREFIX and WINDOW)."""
     if shutil.which("ngspice") is None:
         raise Fail("missing tool: ngspice")
     os.makedirs(rundir, exist_ok=True)
@@ -361,22 +451,24 @@ def run_bench(text, rundir, evals, T):
     for line in log.splitlines():
         if BAD_LINE.search(line):
             raise Fail("ngspice: %s" % line.strip())
-    return read_measurements(log, evals, T)
+    return read_measurements(log, evals, T, prefix, window)
 
 
-def read_measurements(log, evals, T):
-    """Delay (ns) of each measured period from the ngspice output; an
-    evaluation without its measurement, or whose rail edge falls outside
-    its evaluate phase, fails."""
+def read_measurements(log, evals, T, prefix="d", window=None):
+    """Delay (ns) of each measured period from the ngspice output (lines
+    <PREFIX><k>); an evaluation without its measurement, or whose rail edge
+    falls outside the WINDOW (lo, hi) of delays (default: 0 to T/2, within
+    the evaluate phase after CLK's rise), fails."""
+    lo, hi = window if window is not None else (0.0, T / 2)
     vals = []
     for k, a, b in evals:
-        m = re.search(r"^\s*d%d\s*=\s*([-+0-9.eE]+)\b" % k, log, re.M)
+        m = re.search(r"^\s*%s%d\s*=\s*([-+0-9.eE]+)\b" % (prefix, k), log, re.M)
         if not m:
-            raise Fail("ngspice: no measurement d%d (period %d, %s>%s)" % (k, k, a, b))
+            raise Fail("ngspice: no measurement %s%d (period %d, %s>%s)" % (prefix, k, k, a, b))
         v = float(m.group(1)) * 1e9
-        if not 0.0 < v < T / 2:
-            raise Fail("period %d (%s>%s): the rail's rise comes %.6g ns after CLK's, outside the evaluate phase"
-                       % (k, a, b, v))
+        if not lo < v < hi:
+            raise Fail("period %d (%s>%s): the rail's rise comes %.6g ns after its reference, outside %.6g to %.6g ns"
+                       % (k, a, b, v, lo, hi))
         vals.append(v)
     return vals
 
@@ -456,6 +548,14 @@ def main(argv=None):
         i1, i2, rows = liberty_table(a.lib, a.cell, d["rail"], "rising_edge", "cell_rise")
         slew, load = i1[ARC_I], i2[ARC_J]
         table = rows[ARC_I][ARC_J]
+        # the evaluate-through arc's entry, read before any bench runs
+        arcs = through_arcs(d)
+        if not arcs:
+            raise Fail("cell %s: its truth table gives no evaluate-through arc" % a.cell)
+        r, o, vecs = arcs[0]
+        j1, j2, trows = liberty_table(a.lib, a.cell, o, "combinational", "cell_rise", related=r)
+        tslew, tload = j1[ARC_I], j2[ARC_J]
+        ttable = trows[ARC_I][ARC_J]
         names = ["".join(map(str, bits)) for bits, _ in d["vectors"]]
         raises = [outs[0] == 1 for _, outs in d["vectors"]]
         seq = stream(len(d["vectors"]))
@@ -478,6 +578,32 @@ def main(argv=None):
         pairs += [("eval_%d" % k, "%s>%s %.6f" % (x, y, v)) for (k, x, y), v in zip(ev, vals)]
         pairs += [("table_ns", "%.6f" % table), ("resim_ns", "%.6f" % meas),
                   ("diff_ns", "%.6f" % abs(meas - table)), ("allowed_ns", "%.6f" % allowed(table, rel, tol))]
+        # the evaluate-through arc, with its own stream
+        dt = dict(d, rail=o)
+        cslew = sp["functional"]["input_slew_ns"]
+        tevals = measured(seq, [n in vecs for n in range(len(names))])
+        tev = [(k, names[x], names[y]) for k, x, y in tevals]
+        if not tev:
+            raise Fail("cell %s: no evaluation of the stream is one of arc %s->%s's vectors" % (a.cell, r, o))
+        ttm = timing(sp, corner, cslew, tslew)
+        ttext = deck(a.cell, dt, a.netlist, corner, sp, cslew, tload, seq, tevals,
+                     lambda p: "out_" + p.lower(), late=(r, tslew))
+        # the output rail crosses 50 % after r starts to rise and before
+        # CLK's falling 50 % point
+        r50 = ttm["start"] + ttm["Rl"] / 2
+        tvals = run_bench(ttext, os.path.join(rundir, "through"), tev, ttm["T"], "t",
+                          (-ttm["Rl"] / 2, ttm["T"] / 2 - r50))
+        tmeas = worst_over_evaluations(tvals)
+        tok = judge(ttable, tmeas, rel, tol)
+        pairs += [("thru_arc", "%s->%s combinational positive_unate cell_rise" % (r, o)),
+                  ("thru_input_transition_ns", tslew), ("thru_load_pf", tload),
+                  ("thru_clk_transition_ns", cslew), ("thru_late_start_ns", "%.6f" % ttm["start"]),
+                  ("thru_vectors", " ".join(names[n] for n in vecs)), ("thru_evaluations", len(tvals))]
+        pairs += [("thru_eval_%d" % k, "%s>%s %.6f" % (x, y, v)) for (k, x, y), v in zip(tev, tvals)]
+        pairs += [("thru_table_ns", "%.6f" % ttable), ("thru_resim_ns", "%.6f" % tmeas),
+                  ("thru_diff_ns", "%.6f" % abs(tmeas - ttable)),
+                  ("thru_allowed_ns", "%.6f" % allowed(ttable, rel, tol))]
+        ok = ok and tok
         write_report(report, "pass" if ok else "fail", pairs)
         return 0 if ok else 1
     except Exception as e:   # noqa: BLE001 (a crash is a failed gate with its report)

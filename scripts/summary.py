@@ -435,46 +435,65 @@ def num_gt0(key):
     return check
 
 
-def g10_rule(f, ctx):
+def g10_rule(f, ctx, pre=""):
+    """The arc's figure within the specification's tolerance of its table
+    entry (PRE "thru_": the evaluate-through arc's fields)."""
     spec = ctx["spec"]["liberty"]
-    table, meas = num(f, "table_ns"), num(f, "resim_ns")
+    table, meas = num(f, pre + "table_ns"), num(f, pre + "resim_ns")
     if table <= 0 or meas <= 0:
-        raise Miss("fields table_ns %s and resim_ns %s must be > 0" % (f["table_ns"], f["resim_ns"]))
+        raise Miss("fields %stable_ns %s and %sresim_ns %s must be > 0"
+                   % (pre, f[pre + "table_ns"], pre, f[pre + "resim_ns"]))
     allowed = max(spec["resim_tol_rel"] * abs(table), spec["resim_tol_abs_ns"])
-    a = num(f, "allowed_ns")
+    a = num(f, pre + "allowed_ns")
     if abs(a - allowed) > 1e-6:
-        raise Miss("field allowed_ns is %s, the specification's allowance for table_ns %s is %.6f"
-                   % (f["allowed_ns"], f["table_ns"], allowed))
-    d = num(f, "diff_ns")
+        raise Miss("field %sallowed_ns is %s, the specification's allowance for %stable_ns %s is %.6f"
+                   % (pre, f[pre + "allowed_ns"], pre, f[pre + "table_ns"], allowed))
+    d = num(f, pre + "diff_ns")
     if abs(d - abs(meas - table)) > 2e-6:
-        raise Miss("field diff_ns is %s, |resim_ns - table_ns| is %.6f" % (f["diff_ns"], abs(meas - table)))
+        raise Miss("field %sdiff_ns is %s, |%sresim_ns - %stable_ns| is %.6f"
+                   % (pre, f[pre + "diff_ns"], pre, pre, abs(meas - table)))
     if not d <= a:
-        raise Miss("field diff_ns is %s, above allowed_ns %s" % (f["diff_ns"], f["allowed_ns"]))
+        raise Miss("field %sdiff_ns is %s, above %sallowed_ns %s" % (pre, f[pre + "diff_ns"], pre, f[pre + "allowed_ns"]))
 
 
-def g10_evals(f, ctx):
-    """The stream's measured evaluations: as many eval_ lines as the count,
-    each a number, and resim_ns the largest of them (the table holds the
-    worst over vectors)."""
-    n = cnt(f, "evaluations")
+def g10_evals(f, ctx, pre=""):
+    """The stream's measured evaluations: as many PREeval_ lines as the
+    count, each a number, and PREresim_ns the largest of them (the table
+    holds the worst over vectors)."""
+    n = cnt(f, pre + "evaluations")
     vals = []
     for k, v in ctx["lines"]:
-        if k.startswith("eval_"):
+        if k.startswith(pre + "eval_"):
             parts = v.split()
             try:
                 vals.append(float(parts[-1]))
             except (ValueError, IndexError):
                 raise Miss("line %s: %r has no measured delay" % (k, v[:60]))
     if n <= 0 or len(vals) != n:
-        raise Miss("field evaluations is %d, with %d eval_ lines (must be equal, > 0)" % (n, len(vals)))
-    if abs(max(vals) - num(f, "resim_ns")) > 1e-6:
-        raise Miss("field resim_ns is %s, the largest evaluation is %.6f" % (f["resim_ns"], max(vals)))
+        raise Miss("field %sevaluations is %d, with %d %seval_ lines (must be equal, > 0)" % (pre, n, len(vals), pre))
+    if abs(max(vals) - num(f, pre + "resim_ns")) > 1e-6:
+        raise Miss("field %sresim_ns is %s, the largest evaluation is %.6f" % (pre, f[pre + "resim_ns"], max(vals)))
+
+
+def g10_through(f, ctx):
+    """The evaluate-through arc (the specification, section 6): a
+    combinational positive_unate cell_rise, CLK at the section 7 input
+    slew, its rail starting after CLK's rise; its evaluations and figure
+    judged as the CLK arc's."""
+    arc = get(f, "thru_arc").split()
+    if len(arc) != 4 or arc[1:] != ["combinational", "positive_unate", "cell_rise"] or "->" not in arc[0]:
+        raise Miss("field thru_arc is %r, not '<rail>-><rail> combinational positive_unate cell_rise'" % f["thru_arc"])
+    spec_num("thru_clk_transition_ns", ("functional", "input_slew_ns"))(f, ctx)
+    if not num(f, "thru_late_start_ns") > 0:
+        raise Miss("field thru_late_start_ns is %s, must be > 0 (the rail after CLK's rise)" % f["thru_late_start_ns"])
+    g10_evals(f, ctx, "thru_")
+    g10_rule(f, ctx, "thru_")
 
 
 def g10_checks():
     return [eq("cell", subject_cell), eq("corner", subject_corner), count_gt("vectors", 0),
             spec_num("input_lead_ns", ("functional", "input_lead_ns")),
-            count_ge("warmup_periods", 2), g10_evals, g10_rule, no_key("error")]
+            count_ge("warmup_periods", 2), g10_evals, g10_rule, g10_through, no_key("error")]
 
 
 def count_ge(key, floor):
@@ -535,6 +554,53 @@ def pins_rule(f, ctx):
             raise Miss("no line 'pin %s' for expected pin %s" % (p, p))
         if not pins[p].startswith("pass"):
             raise Miss("line 'pin %s' is %r" % (p, pins[p][:60]))
+    # the LEF conventions of the specification, section 4: CLASS by the
+    # cell (spec.json lef), SYMMETRY (as a set), and each pin's DIRECTION,
+    # USE and SHAPE (`lef_pin P: <d> <u> <s> (expected <d> <u> <s>)`; `any`:
+    # a tied port written as its partner's pin, whose SHAPE is the partner's)
+    lef, cell = ctx["spec"]["lef"], subject_cell(ctx)
+    want_class = lef["tap_class"] if cell.startswith("dpl_tap_") else \
+        lef["fill_class"] if cell.startswith("dpl_fill_") else lef["logic_class"]
+    have, want = expected_pair(f, "class")
+    if have != want or want != want_class:
+        raise Miss("field class: %s, expected %s (the specification: %s)" % (have, want, want_class))
+    have, want = expected_pair(f, "symmetry")
+    if sorted(have.split()) != sorted(set(have.split())) or set(have.split()) != set(want.split()) \
+            or set(want.split()) != set(lef["symmetry"].split()):
+        raise Miss("field symmetry: %s, expected %s (the specification: %s)" % (have, want, lef["symmetry"]))
+    supply = {"VPWR": ("INOUT", "POWER", ("ABUTMENT",)), "VGND": ("INOUT", "GROUND", ("ABUTMENT",)),
+              "VPB": ("INOUT", "POWER", ("none", "any")), "VNB": ("INOUT", "GROUND", ("none", "any"))}
+    # the port order (as in sky130_fd_sc_hd): inputs, CLK, VGND VNB VPB VPWR,
+    # outputs: a pin after VPWR is an output, one before VGND an input
+    order = get(f, "pins_expected").split()
+    if "VGND" not in order or "VPWR" not in order:
+        raise Miss("field pins_expected %r lacks VGND or VPWR" % f["pins_expected"])
+    for p in order:
+        have, want = expected_pair(f, "lef_pin " + p)
+        h, w = have.split(), want.split()
+        if len(h) != 3 or len(w) != 3:
+            raise Miss("field lef_pin %s is %r, not '<d> <u> <s> (expected <d> <u> <s>)'" % (p, f["lef_pin " + p]))
+        if any(b != "any" and a != b for a, b in zip(h, w)):
+            raise Miss("field lef_pin %s: %s, expected %s" % (p, have, want))
+        if p in supply:
+            ok = (w[0], w[1]) == supply[p][:2] and w[2] in supply[p][2]
+        elif p == "CLK":
+            ok = w == ["INPUT", "CLOCK", "none"]
+        else:
+            d = "OUTPUT" if order.index(p) > order.index("VPWR") else \
+                "INPUT" if order.index(p) < order.index("VGND") else "?"
+            ok = w == [d, "SIGNAL", "none"]
+        if not ok:
+            raise Miss("field lef_pin %s expects %s, not the specification's (section 4)" % (p, want))
+
+
+def expected_pair(f, key):
+    """(have, want) of a field `<have> (expected <want>)`."""
+    v = get(f, key)
+    if " (expected " not in v or not v.endswith(")"):
+        raise Miss("field %s is %r, not '<value> (expected <value>)'" % (key, v))
+    have, want = v[:-1].split(" (expected ", 1)
+    return have.strip(), want.strip()
 
 
 def pins_checks():
@@ -631,6 +697,112 @@ def timing_rule(corner):
     return check
 
 
+def sim_rule(corner):
+    """<block>.sim.<corner>.rpt (flow/common/blocksim.py, the specification,
+    section 10.2): every phase matched the Verilog model, every figure is
+    re-judged from its lines; the latest arrival is the greatest of the
+    per-vector lines and lies within block.sta_vs_sim_tol (a fraction of
+    OpenSTA's arrival) of OpenSTA's, on either side."""
+    def check(f, ctx):
+        spec = ctx["spec"]
+        eq("corner", corner)(f, ctx)
+        eq("block", ctx["subject"])(f, ctx)
+        fn, vdd = spec["functional"], spec["corners"][corner]["vdd"]
+        T = fn["period_ns"][corner]
+        for key, want in (("period_ns", T), ("window_ns", fn["window_pct_of_phase"] / 100.0 * T / 2.0),
+                          ("high_min_v", fn["high_min_frac_vdd"] * vdd), ("low_max_v", fn["low_max_frac_vdd"] * vdd),
+                          ("losing_max_v", fn["losing_rail_max_frac_vdd"] * vdd),
+                          ("input_slew_ns", fn["input_slew_ns"]), ("input_lead_ns", fn["input_lead_ns"]),
+                          ("input_delay_ns", spec["sdc"]["input_delay_ns"]),
+                          ("output_load_pf", spec["sdc"]["output_load_pf"]),
+                          ("sta_vs_sim_tol", spec["block"]["sta_vs_sim_tol"]),
+                          ("derate_early", spec["derate"]["early"]), ("derate_late", spec["derate"]["late"]),
+                          ("steady_tol_rel", spec["liberty"]["regen_tol_rel"]),
+                          ("steady_tol_abs_ns", spec["liberty"]["regen_tol_abs_ns"]),
+                          ("sta_input_delay_sdc_ns", spec["sdc"]["input_delay_ns"]),
+                          ("sta_input_delay_lead_ns", -fn["input_lead_ns"])):
+            if not close(num(f, key), want):
+                raise Miss("field %s is %s, the specification's value is %.6g" % (key, f[key], want))
+        if os.path.basename(get(f, "liberty")) != "axle__%s.lib" % corner:
+            raise Miss("field liberty names %s, not axle__%s.lib" % (os.path.basename(f["liberty"]), corner))
+        eq("cases", "lead sdc")(f, ctx)
+        cases = f["cases"].split()
+        ins, outs = get(f, "inputs").split(), get(f, "outputs").split()
+        nv = cnt(f, "vectors")
+        want_v = min(2 ** len(ins), spec["block"]["sim_vectors"])
+        if nv != want_v or len(get(f, "vector_order").split()) != nv or not ins or not outs:
+            raise Miss("field vectors is %d with %d in vector_order, for %d inputs must be %d"
+                       % (nv, len(f["vector_order"].split()), len(ins), want_v))
+        warm = cnt(f, "warmup_periods")
+        if warm < 2:
+            raise Miss("field warmup_periods is %d, must be >= 2" % warm)
+        per = cnt(f, "periods")
+        if per != len(cases) * nv * (warm + 1):
+            raise Miss("field periods is %d, must be %d" % (per, len(cases) * nv * (warm + 1)))
+        if cnt(f, "phases") != (2 * per + 1) * len(outs):
+            raise Miss("field phases is %s, must be %d" % (f["phases"], (2 * per + 1) * len(outs)))
+        count_eq("phases_failed", 0)(f, ctx)
+        eq("first_failure", "none")(f, ctx)
+        num_ge("min_high_v", "high_min_v")(f, ctx)
+        num_le("max_low_v", "low_max_v")(f, ctx)
+        num_le("max_losing_v", "losing_max_v")(f, ctx)
+        # the per-vector arrivals: rail, measured period, one period earlier
+        arr = {}
+        n = 0
+        for k, v in ctx["lines"]:
+            if not k.startswith("arrival_"):
+                continue
+            n += 1
+            w = v.split()
+            try:
+                rail, a, prev = w[0], float(w[1]), float(w[2])
+            except (ValueError, IndexError):
+                raise Miss("line %s: %r is not '<rail> <ns> <ns one period earlier>'" % (k, v[:60]))
+            if len(w) != 3:
+                raise Miss("line %s: %r is not '<rail> <ns> <ns one period earlier>'" % (k, v[:60]))
+            allow = max(spec["liberty"]["regen_tol_rel"] * abs(a), spec["liberty"]["regen_tol_abs_ns"])
+            if abs(a - prev) > allow + 1e-9:
+                raise Miss("line %s: %s ns, one period earlier %s ns: not in the steady state" % (k, w[1], w[2]))
+            case = k.split("_")[1]
+            arr.setdefault((case, rail), []).append(a)
+        if n != len(cases) * nv * len(outs) or cnt(f, "arrivals") != n:
+            raise Miss("field arrivals is %s with %d arrival lines, must be %d"
+                       % (f["arrivals"], n, len(cases) * nv * len(outs)))
+        count_eq("steady_failed", 0)(f, ctx)
+        ncmp = 0
+        for case in cases:
+            for o in outs:
+                for r in (o + "_T", o + "_F"):
+                    ncmp += 1
+                    key = "%s_%s" % (case, r)
+                    got = arr.get((case, r), [])
+                    if not got:
+                        raise Miss("no arrival line of case %s raises %s" % (case, r))
+                    sim, sta = num(f, "sim_%s_ns" % key), num(f, "sta_%s_ns" % key)
+                    if abs(sim - max(got)) > 1e-6:
+                        raise Miss("field sim_%s_ns is %s, the greatest of its arrival lines is %.6f"
+                                   % (key, f["sim_%s_ns" % key], max(got)))
+                    count_eq("sim_%s_count" % key, len(got))(f, ctx)
+                    if not sta > 0:
+                        raise Miss("field sta_%s_ns is %s, must be > 0" % (key, f["sta_%s_ns" % key]))
+                    allowed = spec["block"]["sta_vs_sim_tol"] * sta
+                    if abs(num(f, "allowed_%s_ns" % key) - allowed) > 2e-6:
+                        raise Miss("field allowed_%s_ns is %s, sta_vs_sim_tol times sta_%s_ns is %.6f"
+                                   % (key, f["allowed_%s_ns" % key], key, allowed))
+                    if abs(num(f, "diff_%s_ns" % key) - (sim - sta)) > 2e-6:
+                        raise Miss("field diff_%s_ns is %s, sim - sta is %.6f" % (key, f["diff_%s_ns" % key], sim - sta))
+                    if not abs(sim - sta) <= allowed:
+                        raise Miss("fields sim_%s_ns %s and sta_%s_ns %s differ by more than allowed %.6f"
+                                   % (key, f["sim_%s_ns" % key], key, f["sta_%s_ns" % key], allowed))
+        count_eq("comparisons", ncmp)(f, ctx)
+        count_eq("comparisons_failed", 0)(f, ctx)
+        no_key("error")(f, ctx)
+        no_key("sta_error")(f, ctx)
+        eq("reason", "ok")(f, ctx)
+        eq("end", "blocksim")(f, ctx)
+    return check
+
+
 def g12_rule(f, ctx):
     block = ctx["subject"]
     d = os.path.dirname(ctx["path"])
@@ -640,6 +812,7 @@ def g12_rule(f, ctx):
              "lvs": g3_checks()}
     for c in ctx["spec"]["ci_corners"]:
         kinds["timing." + c] = [timing_rule(c)]
+        kinds["sim." + c] = [sim_rule(c)]
     named = {k: v for k, v in ctx["lines"] if k.endswith(".rpt")}
     for kind, checks in kinds.items():
         name = "%s.%s.rpt" % (block, kind)
@@ -692,6 +865,77 @@ def yosys_rule(f, ctx):
     eq("first_error", "none")(f, ctx)
 
 
+# compare: the comparison with the kit (the specification, section 16;
+# scripts/compare.py). A pass is a bench that ran with the specification's
+# conditions, every figure measured and re-computed here from its lines, and
+# the kit cell within its Liberty; the delay target is a field (a miss goes
+# on the unmet list, it does not fail the report).
+def compare_lines(ctx, prefix):
+    vals = []
+    for k, v in ctx["lines"]:
+        if k.startswith(prefix):
+            try:
+                vals.append(float(v.split()[-1]))
+            except (ValueError, IndexError):
+                raise Miss("line %s: %r has no figure" % (k, v[:60]))
+    return vals
+
+
+def compare_rule(f, ctx):
+    spec = ctx["spec"]
+    sp = spec["speed"]
+    cn = ctx["subject"]
+    eq("cell", cn)(f, ctx)
+    name, _, drive = cn.rpartition("_")
+    if name not in sp["kit_cells"] or name not in sp["delay_ratio_max"] or not drive.isdigit():
+        raise Miss("subject %s: the specification's speed block names no kit cell or target for it" % cn)
+    eq("kit_cell", "%s_%s" % (sp["kit_cells"][name], drive))(f, ctx)
+    eq("corner", sp["corner"])(f, ctx)
+    spec_num("slew_ns", ("speed", "slew_ns"))(f, ctx)
+    spec_num("delay_ratio_max", ("speed", "delay_ratio_max", name))(f, ctx)
+    loads = spec["liberty"]["index_2_load_pf_drive1"]
+    spec_num("load_pf", lambda c: loads[len(loads) // 2] * int(drive))(f, ctx)
+    spec_num("period_ns", ("functional", "period_ns", sp["corner"]))(f, ctx)
+    spec_num("input_lead_ns", ("functional", "input_lead_ns"))(f, ctx)
+    count_ge("warmup_periods", 2)(f, ctx)
+    nv = cnt(f, "vectors")
+    count_eq("axle_cycles", nv * nv)(f, ctx)
+    for prefix, count, fig, pick in (("axle_eval_", "axle_evaluations", "axle_delay_ns", max),
+                                     ("kit_change_", "kit_changes", "kit_delay_ns", max),
+                                     ("axle_e_fj_", "axle_cycles", "axle_energy_fj", None),
+                                     ("kit_e_fj_", "kit_transitions", "kit_energy_fj", None)):
+        vals = compare_lines(ctx, prefix)
+        n = cnt(f, count)
+        if n <= 0 or n != len(vals):
+            raise Miss("field %s is %d, with %d %s lines (must be equal, > 0)" % (count, n, len(vals), prefix))
+        want = pick(vals) if pick else sum(vals) / len(vals)
+        # lines and figure carry 6 decimals (ns) or 4 (fJ): a mean of
+        # rounded lines lies within 1e-4 of the rounded mean
+        if not close(num(f, fig), want, 1e-6, 2e-4 if pick is None else 1e-6):
+            raise Miss("field %s is %s, its lines give %.6f" % (fig, f[fig], want))
+    for a, b, r in (("axle_delay_ns", "kit_delay_ns", "delay_ratio"), ("axle_energy_fj", "kit_energy_fj", "energy_ratio"),
+                    ("axle_area_um2", "kit_area_um2", "area_ratio")):
+        if not num(f, b) > 0 or not num(f, a) > 0:
+            raise Miss("fields %s %s and %s %s must be > 0" % (a, f[a], b, f[b]))
+        if not close(num(f, r), num(f, a) / num(f, b), 1e-3, 1e-4):
+            raise Miss("field %s is %s, %s / %s is %.4f" % (r, f[r], a, b, num(f, a) / num(f, b)))
+    want = "met" if num(f, "delay_ratio") <= num(f, "delay_ratio_max") else "missed"
+    eq("delay_target", want)(f, ctx)
+    # the kit cell against its own Liberty, with the bench's tolerance
+    try:
+        from compare import KIT_LIB_TOL_REL
+    except ImportError as e:
+        raise Miss("the bench's tolerance (scripts/compare.py KIT_LIB_TOL_REL) unreadable: %s" % e)
+    spec_num("kit_lib_tol_rel", lambda c: KIT_LIB_TOL_REL)(f, ctx)
+    eq("kit_lib_check", "pass")(f, ctx)
+    lib = num(f, "kit_lib_ns")
+    if not lib > 0 or not close(num(f, "kit_lib_diff_rel"), abs(num(f, "kit_delay_ns") - lib) / lib, 1e-3, 1e-4):
+        raise Miss("field kit_lib_diff_rel is %s, |kit_delay_ns - kit_lib_ns| / kit_lib_ns is %.4f"
+                   % (f["kit_lib_diff_rel"], abs(num(f, "kit_delay_ns") - lib) / max(lib, 1e-12)))
+    num_le("kit_lib_diff_rel", "kit_lib_tol_rel")(f, ctx)
+    no_key("error")(f, ctx)
+
+
 # gate folder -> the checks a `verdict: pass` must meet. The rows of G3, G6,
 # G7, G8, G9, G10 and yosys follow the fields their writers give today.
 GATES = {
@@ -711,6 +955,7 @@ GATES = {
     "pins": pins_checks(),
     "balance": [balance_pass],
     "yosys": [eq("subject", lambda c: c["subject"]), yosys_rule, no_key("error")],
+    "compare": [compare_rule],
 }
 
 

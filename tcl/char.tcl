@@ -1,8 +1,10 @@
 # char.tcl -- characterization of the dual-rail cells (the specification,
 # section 6): CLK-to-output NLDM tables (delay and 20-80 % slew) for the
 # evaluate (rising) and precharge (falling) edges of each output rail,
-# setup of each input rail to the rising CLK edge, input pin capacitance,
-# internal power and leakage per input vector.
+# evaluate-through arcs from each input rail to the output rails its rise
+# can raise (delay and slew of the rise, with CLK already high), setup of
+# each input rail to the rising CLK edge, input pin capacitance, internal
+# power and leakage per input vector.
 #
 #   axle::characterize NAME DRIVE CORNER NETLIST  -> dict of tables
 #   axle::char_corners NAME DRIVE NETLIST CORNERS ?OUTDIR?
@@ -61,6 +63,41 @@
 # the same time in every period.
 # Each run prints one line with its transient count, the steady-state
 # figures compared and the wall time.
+#
+# Evaluate-through arcs (the specification, section 6; axle::char::through_all).
+# In a cascade on one CLK net a gate's input rails arrive after its own CLK
+# edge and it evaluates when they do. Arcs: for each input rail r, output o
+# and vector v with r high under v and o depending on r's input given the
+# other inputs (the Boolean difference of o's function in the cell registry,
+# tcl/cells.tcl, axle::char::through_triples), an arc r -> the rail of o that
+# v raises (positive_unate, rise only). The table entry at each grid point is
+# the largest over the arc's vectors; index_1 is r's transition, index_2 the
+# load. Bench of one point: the clocked steady state above (same warm-up
+# periods and period-before check, the other rails of v rising at the
+# section 7 lead), with
+#   - CLK transition functional.input_slew_ns (the section 7 stream's), so
+#     that CLK's ramp R is the same at every point;
+#   - r rising late in every period: its ramp (of r's transition over the
+#     20-80 % fraction, Rl) starts input_lead_ns after CLK's ramp has ended,
+#     i.e. at k T + H + R/2 + input_lead_ns (CLK already high; the lead of
+#     section 7 mirrored); r falls with CLK as the other rails do;
+#   - H lengthened where the evaluate phase would not hold r's full ramp and
+#     an eighth of the functional period after it (for the output's rise):
+#     H = max(H, R/2 + input_lead_ns + Rl + T/8) (axle::char::through_timing).
+# Measured from r's 50 % rise to the output rail's 50 % rise (cell_rise) and
+# the rail's 20-80 % rise (rise_transition), with the CLK-to-output figures
+# of the same run also checked against the period before. A run fails when
+# r starts to rise before CLK is at 99 % of VDD, when the arc's output rail
+# crosses 50 % before r starts to rise (r would not decide it) or when the
+# other rail rises past functional.losing_rail_max_frac_vdd.
+# How late r comes, read on the extracted dpl_nand2_1 with a deck of this
+# stimulus (r's ramp starting 0, 0.05, 0.2, 0.5, 1.0 and 1.5 ns after CLK's
+# ramp ends; transitions 0.01, 0.2 and 1.5 ns; loads 0.0005 and 0.045 pF;
+# 2026-12-17): A_T -> X_T, B_T -> X_T and A_F -> X_F change by at most
+# 0.7 ps at tt_025C_1v80 and 0.5 ps at ss_n40C_1v60; B_F -> X_F (vector 10,
+# whose pull-down network has no path to the foot until B_F rises) grows
+# with the wait, by 4.1 to 6.9 ps (tt) and 7.1 to 11.0 ps (ss) from 0 to
+# 1.5 ns. The 0.2 ns wait of this bench lies at the early end of that range.
 
 namespace eval axle::spice {
     variable mark 0
@@ -442,6 +479,9 @@ proc axle::char::warm_periods {} { return 2 }
 #   rise0, rise50   CLK rise start and 50 % point (k T + H)
 #   fall0, fall50   CLK fall start and 50 % point ((k+1) T)
 #   next0   start of the next CLK rise (end of the precharge after period K)
+#   late0   start of the late rail's rise of an evaluate-through run
+#           (axle::char::through_timing: late_start ns after CLK's rising
+#           50 % point)
 proc axle::char::edge {tm k which} {
     set T [dict get $tm T]; set H [dict get $tm H]; set R [dict get $tm R]
     set t0 [expr {$k * $T}]
@@ -453,6 +493,7 @@ proc axle::char::edge {tm k which} {
         fall0  { return [expr {$t0 + $T - 0.5 * $R}] }
         fall50 { return [expr {$t0 + $T}] }
         next0  { return [expr {$t0 + $T + $H - 0.5 * $R}] }
+        late0  { return [expr {$t0 + $H + [dict get $tm late_start]}] }
     }
     axle::fail "bench: unknown edge '$which'"
 }
@@ -476,9 +517,10 @@ proc axle::char::pulse {v2 td tr tf pw per {np ""}} {
 # Program the sources for one point, the same in every period: CLK with
 # ramp R, the vector's input rails rising lead ns before CLK and falling
 # with CLK (50 % points), the rail LATE (when given) rising with its 50 % point
-# SETUP ns before CLK's 50 % point. NP, when given, stops every pulse after
-# NP periods: CLK and the input rails then stay low (a clock stopped in
-# precharge).
+# SETUP ns before CLK's 50 % point (negative: after it), with the ramp Rl
+# of TM where TM has one (an evaluate-through run) and Ri else. NP, when
+# given, stops every pulse after NP periods: CLK and the input rails then
+# stay low (a clock stopped in precharge).
 proc axle::char::program {h name corner tm vector {late ""} {setup ""} {np ""}} {
     set vdd [axle::spec corners $corner vdd]
     set T [dict get $tm T]; set H [dict get $tm H]
@@ -490,16 +532,18 @@ proc axle::char::program {h name corner tm vector {late ""} {setup ""} {np ""}} 
         foreach rail [list ${i}_T ${i}_F] {
             set high [expr {$rail eq [axle::char::high_rail $i $vector]}]
             set t0 [axle::char::edge $tm 0 in0]
+            set Rr $Ri
             if {$rail eq $late} {
-                set t0 [expr {[axle::char::edge $tm 0 rise50] - $setup - 0.5 * $Ri}]
+                if {[dict exists $tm Rl]} { set Rr [dict get $tm Rl] }
+                set t0 [expr {[axle::char::edge $tm 0 rise50] - $setup - 0.5 * $Rr}]
             }
             # the fall's 50 % point on CLK's
-            set pw [expr {[axle::char::edge $tm 0 fall50] - 0.5 * $Ri - $t0 - $Ri}]
+            set pw [expr {[axle::char::edge $tm 0 fall50] - 0.5 * $Ri - $t0 - $Rr}]
             if {$t0 <= 0 || $pw <= 0} {
                 axle::fail "bench: rail $rail rises at [format %.4g $t0] ns, outside its period"
             }
             set v2 [expr {$high ? $vdd : 0}]
-            lappend cmds "alter @[axle::char::src $rail]\[pulse\] = [axle::char::pulse $v2 $t0 $Ri $Ri $pw $T $np]"
+            lappend cmds "alter @[axle::char::src $rail]\[pulse\] = [axle::char::pulse $v2 $t0 $Rr $Ri $pw $T $np]"
         }
     }
     axle::spice::do $h {*}$cmds
@@ -531,6 +575,8 @@ proc axle::char::run_tran {h name tm tag {tmax ""}} {
     foreach p [axle::char::out_rails $name] { lappend vecs "v([string tolower $p])" }
     lappend vecs {i(vvpwr)} {i(vvpb)} "i([axle::char::src CLK])"
     foreach p [axle::char::in_rails $name] { lappend vecs "i([axle::char::src $p])" }
+    # the late rail of an evaluate-through run (its 50 % point is measured)
+    if {[dict exists $tm late]} { lappend vecs "v([string tolower [dict get $tm late]])" }
     variable ::axle::char::ntran
     incr ntran
     set f [file join [dict get $h dir] $tag.dat]
@@ -560,7 +606,11 @@ proc axle::char::measure {name corner tm w vector cload label} {
 # The figures of period K of one bench run: per output, the winning rail's
 # edges and the energies; the losing rail's peak during evaluate; the
 # charges drawn by CLK and the input rails while they rise; the supply
-# power at the end of evaluate. Times in ns.
+# power at the end of evaluate. Times in ns. In an evaluate-through run (TM
+# names its late rail) also, per output, thru_delay: the late rail's 50 %
+# rise to the winning rail's 50 % rise; and late_start_to_50: from the
+# late rail's start (1 % of VDD) to its 50 % point. A late rail that starts
+# to rise before CLK is at 99 % of VDD fails.
 proc axle::char::measure_period {name corner tm w vector cload k} {
     set vdd [axle::spec corners $corner vdd]
     set dl [expr {[axle::spec liberty delay_threshold_pct] / 100.0 * $vdd}]
@@ -588,6 +638,22 @@ proc axle::char::measure_period {name corner tm w vector cload k} {
     set tl [expr {$f0 - 0.01 * $H}]
     dict set res leak_eval_nw [expr {[axle::wave::at $t $ivdd $tl] * $vdd * 1e9}]
     dict set res leak_eval_early_nw [expr {[axle::wave::at $t $ivdd [expr {$tl - 0.25 * $H}]] * $vdd * 1e9}]
+    set late ""
+    if {[dict exists $tm late]} {
+        set late [dict get $tm late]
+        set vlate [dict get $w "v([string tolower $late])"]
+        set l50 [axle::wave::cross $t $vlate $dl rise $c50r $f0]
+        set lst [axle::wave::cross $t $vlate [expr {0.01 * $vdd}] rise $c50r $f0]
+        set ctop [axle::wave::cross $t $clk [expr {0.99 * $vdd}] rise $r0 $f0]
+        if {$l50 eq "" || $lst eq "" || $ctop eq ""} {
+            axle::fail "vector [axle::char::vecname $name $vector]: late rail $late or CLK does not rise in the evaluate phase of period [expr {$k + 1}]"
+        }
+        if {$lst < $ctop} {
+            axle::fail [format "vector %s: late rail %s starts to rise at %.4g ns, before CLK is high (%.4g ns)" \
+                [axle::char::vecname $name $vector] $late $lst $ctop]
+        }
+        dict set res late_start_to_50 [expr {$l50 - $lst}]
+    }
     foreach o [axle::celldef $name outputs] {
         set win [axle::char::winning_rail $name $o $vector]
         set lose [axle::char::other_rail $win]
@@ -614,6 +680,7 @@ proc axle::char::measure_period {name corner tm w vector cload k} {
             rise_energy_pj [expr {($qe * $vdd - $sw) * 1e12}] \
             fall_energy_pj [expr {($qp * $vdd - $sw) * 1e12}] \
             losing_max_v $lmax]
+        if {$late ne ""} { dict set res $o thru_delay [expr {$d50r - $l50}] }
     }
     # input charges during each rail's rise, and CLK's during its rise
     set Ri [dict get $tm Ri]
@@ -621,6 +688,11 @@ proc axle::char::measure_period {name corner tm w vector cload k} {
         set i [lmap x [dict get $w "i([axle::char::src $p])"] {expr {-$x}}]
         if {$p eq "CLK"} {
             set a $r0; set b [expr {$r0 + [dict get $tm R] + 0.5 * $H}]
+        } elseif {$p eq $late} {
+            # the late rail's own ramp (CLK is high: what its gates draw
+            # then belongs to the evaluation)
+            set a [axle::char::edge $tm $k late0]
+            set b [expr {$a + [dict get $tm Rl]}]
         } else {
             # the rail's ramp and what follows it up to the CLK rise (the
             # charge of the precharged cell, not of its evaluation)
@@ -636,8 +708,9 @@ proc axle::char::measure_period {name corner tm w vector cload k} {
 # the measured period NOW lies within the regeneration tolerance of the same
 # figure of the period BEFORE (liberty.regen_tol_rel of the larger
 # magnitude, at least regen_tol_abs_ns for times): per output the delays
-# and slews of both edges and the energies; the charges of CLK and of the
-# rails the vector raises. A miss fails with one line naming the vector, the
+# and slews of both edges and the energies (and, in an evaluate-through
+# run, the delay from the late rail); the charges of CLK and of the rails
+# the vector raises. A miss fails with one line naming the vector, the
 # point, the figure and both values. Each figure compared is counted in
 # axle::char::steady (compared, worst ratio of difference to allowance).
 namespace eval axle::char {
@@ -674,7 +747,10 @@ proc axle::char::steady_check {name vector label before now {keys ""}} {
         set qs {}
     }
     foreach o [axle::celldef $name outputs] {
-        foreach key $keys {
+        set ks $keys
+        # an evaluate-through run: its delay from the late rail too
+        if {[dict exists $now $o thru_delay]} { lappend ks thru_delay }
+        foreach key $ks {
             axle::char::steady_figure $vn $label "$o $key" \
                 [dict get $before $o $key] [dict get $now $o $key] [regexp {_(delay|trans)$} $key]
         }
@@ -682,6 +758,179 @@ proc axle::char::steady_check {name vector label before now {keys ""}} {
     foreach q $qs {
         axle::char::steady_figure $vn $label $q [dict get $before $q] [dict get $now $q] 0
     }
+}
+
+# ---------------------------------------------------------------------------
+# evaluate-through arcs (the specification, section 6; timing in the head
+# comment of this file)
+# ---------------------------------------------------------------------------
+
+# Triples {r o_rail vector} from the cell's function (tcl/cells.tcl): input
+# rail r is high under VECTOR, and output o changes when r's input is
+# flipped with the other inputs kept (the Boolean difference); o_rail is
+# the rail of o that VECTOR raises. In input order, T rail before F rail,
+# vectors in binary order.
+proc axle::char::through_triples {name} {
+    set out {}
+    foreach i [axle::celldef $name inputs] {
+        foreach pol {1 0} {
+            set r [expr {$pol ? "${i}_T" : "${i}_F"}]
+            foreach v [axle::vectors $name] {
+                if {[dict get $v $i] != $pol} continue
+                set flip [dict replace $v $i [expr {1 - $pol}]]
+                foreach o [axle::celldef $name outputs] {
+                    if {[axle::eval_function $name $o $v] != [axle::eval_function $name $o $flip]} {
+                        lappend out [list $r [axle::char::winning_rail $name $o $v] $v]
+                    }
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# The arcs: a list of {from r to o_rail vectors {v ...}} dicts, one per
+# (r, o_rail) pair of axle::char::through_triples, in its order.
+proc axle::char::through_arcs {name} {
+    set arcs {}
+    set keys {}
+    foreach tr [axle::char::through_triples $name] {
+        lassign $tr r o v
+        set k [lsearch -exact $keys "$r $o"]
+        if {$k < 0} {
+            lappend keys "$r $o"
+            lappend arcs [dict create from $r to $o vectors [list $v]]
+        } else {
+            set a [lindex $arcs $k]
+            dict lappend a vectors $v
+            lset arcs $k $a
+        }
+    }
+    return $arcs
+}
+
+# Timing of an evaluate-through point at input transition SLEW (ns): the
+# bench of axle::char::timing at the CLK transition functional.input_slew_ns,
+# with Rl (the late rail's full ramp), late_start (its ramp start after
+# CLK's rising 50 % point: CLK's half ramp plus functional.input_lead_ns)
+# and H lengthened to hold that ramp and an eighth of the functional period
+# after it.
+proc axle::char::through_timing {corner slew} {
+    set tm [axle::char::timing $corner [axle::spec functional input_slew_ns]]
+    set frac [expr {([axle::spec liberty slew_upper_pct] - [axle::spec liberty slew_lower_pct]) / 100.0}]
+    set Rl [expr {$slew / $frac}]
+    set start [expr {0.5 * [dict get $tm R] + [axle::spec functional input_lead_ns]}]
+    set H [expr {max([dict get $tm H], $start + $Rl + 0.125 * [axle::char::period $corner])}]
+    dict set tm H $H
+    dict set tm P $H
+    dict set tm T [expr {2.0 * $H}]
+    dict set tm Rl $Rl
+    dict set tm late_start $start
+    dict set tm tstop [axle::char::edge $tm [expr {[dict get $tm warm] + 1}] rise0]
+    return $tm
+}
+
+# The largest over an arc's vectors, and the check that the late rail
+# decides the arc's output rail: M is the measured period of the run of
+# rail R and vector VN; the output rail must cross 50 % after R starts to
+# rise and the other rail of the output stay below
+# losing_rail_max_frac_vdd of VDD.
+proc axle::char::through_check {name corner r o vn m label} {
+    set out [string range $o 0 end-2]
+    set mo [dict get $m $out]
+    if {[dict get $mo rail] ne $o} {
+        axle::fail "vector $vn $label: output $out raises [dict get $mo rail], not $o"
+    }
+    set d [dict get $mo thru_delay]
+    if {$d <= -[dict get $m late_start_to_50]} {
+        axle::fail [format "vector %s %s: %s crosses 50 %% %.4g ns after %s's 50 %%, before %s starts to rise: %s does not decide it" \
+            $vn $label $o $d $r $r $r]
+    }
+    set lmax [expr {[axle::spec functional losing_rail_max_frac_vdd] * [axle::spec corners $corner vdd]}]
+    if {[dict get $mo losing_max_v] > $lmax} {
+        axle::fail [format "vector %s %s: the other rail of %s rises to %.4g V" $vn $label $out [dict get $mo losing_max_v]]
+    }
+    return $d
+}
+
+# Every evaluate-through arc of NAME on the grid IDX1 (input transition) x
+# IDX2 (load): one run per input rail, vector and point (the runs of a rail
+# serve each arc from it). Prints one progress line per input rail and its
+# arcs. Returns the list of arcs of axle::char::through_arcs, each with
+# delay and trans (rows over index_1, columns over index_2: the largest over
+# the arc's vectors) and per_vector {vn {delay rows trans rows}}.
+proc axle::char::through_all {h name corner cn idx1 idx2} {
+    set arcs [axle::char::through_arcs $name]
+    if {[llength $arcs] == 0} { axle::fail "cell $cn: its function gives no evaluate-through arc" }
+    set out {}
+    foreach r [axle::char::in_rails $name] {
+        set mine [lsearch -all -inline -index 1 $arcs $r]
+        if {[llength $mine] == 0} continue
+        set t0 [clock milliseconds]
+        set n0 $::axle::char::ntran
+        # the vectors of every arc from r, each run once per point
+        set vecs {}
+        foreach a $mine { foreach v [dict get $a vectors] { if {$v ni $vecs} { lappend vecs $v } } }
+        set raw [dict create]
+        set i 0
+        foreach s $idx1 {
+            set tm [axle::char::through_timing $corner $s]
+            dict set tm late $r
+            set setup [expr {-([dict get $tm late_start] + 0.5 * [dict get $tm Rl])}]
+            set j 0
+            foreach c $idx2 {
+                axle::char::set_loads $h $name $c
+                foreach v $vecs {
+                    set vn [axle::char::vecname $name $v]
+                    set label [format "through rail %s at input transition %g ns, load %g pF" $r $s $c]
+                    axle::char::program $h $name $corner $tm $v $r $setup
+                    set w [axle::char::run_tran $h $name $tm t_${r}_${i}_${j}_$vn]
+                    dict set raw $i $j $vn [axle::char::measure $name $corner $tm $w $v $c $label]
+                }
+                incr j
+            }
+            incr i
+        }
+        set names {}
+        foreach a $mine {
+            lappend out [axle::char::through_tables $name $corner $a $raw [llength $idx1] [llength $idx2]]
+            lappend names "$r -> [dict get $a to] ([join [lmap v [dict get $a vectors] {axle::char::vecname $name $v}] { }])"
+        }
+        axle::say [format "characterization %s %s: through arc %s: %d points, %d transients, %.1f s" \
+            $cn $corner [join $names {, }] [expr {[llength $idx1] * [llength $idx2]}] \
+            [expr {$::axle::char::ntran - $n0}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    }
+    return $out
+}
+
+# Tables of one arc A from the raw results RAW ({i j vn} -> measured period
+# of the runs of A's rail): the largest delay and slew over A's vectors.
+proc axle::char::through_tables {name corner a raw n1 n2} {
+    set r [dict get $a from]
+    set o [dict get $a to]
+    set out [string range $o 0 end-2]
+    set dly {}; set trn {}
+    set per [dict create]
+    for {set i 0} {$i < $n1} {incr i} {
+        set rd {}; set rt {}
+        for {set j 0} {$j < $n2} {incr j} {
+            set ds {}; set ts {}
+            foreach v [dict get $a vectors] {
+                set vn [axle::char::vecname $name $v]
+                set m [dict get $raw $i $j $vn]
+                set label "through arc $r -> $o at grid point $i $j"
+                set d [axle::char::through_check $name $corner $r $o $vn $m $label]
+                lappend ds $d
+                lappend ts [dict get $m $out rise_trans]
+                dict lappend per $vn [list $i $j $d [dict get $m $out rise_trans]]
+            }
+            lappend rd [axle::char::worst_max $ds]
+            lappend rt [axle::char::worst_max $ts]
+        }
+        lappend dly $rd; lappend trn $rt
+    }
+    return [dict create from $r to $o vectors [lmap v [dict get $a vectors] {axle::char::vecname $name $v}] \
+        delay $dly trans $trn per_vector $per]
 }
 
 # ---------------------------------------------------------------------------
@@ -733,6 +982,8 @@ proc axle::characterize {name drive corner netlist} {
         }
         dict set res raw $raw
         dict set res arcs [axle::char::tables $name $raw [llength $idx1] [llength $idx2]]
+        # --- evaluate-through arcs (input rail -> output rail) -------------
+        dict set res through [axle::char::through_all $h $name $corner $cn $idx1 $idx2]
         # --- pin capacitance (middle grid point) ---------------------------
         set cap [axle::char::pin_caps $name $raw $mid1 $mid2 $vdd]
         dict set res capacitance $cap
@@ -1029,9 +1280,12 @@ proc axle::char_corners {name drive netlist corners {outdir ""}} {
             lappend chans $c [open |[list $tclsh << $script 2>@1] r] $out
         }
         foreach {c ch out} $chans {
-            set txt [read $ch]
-            foreach line [split $txt \n] {
-                if {[string match "axle: characterization *" $line]} { puts stdout $line }
+            # progress lines as they come (the first corner's live, the
+            # others' once the first has ended)
+            set txt ""
+            while {[gets $ch line] >= 0} {
+                append txt $line \n
+                if {[string match "axle: characterization *" $line]} { puts stdout $line; flush stdout }
             }
             if {[catch {close $ch} e]} {
                 lappend errs "cell $cn corner $c: [lindex [split [string trim $txt] \n] end]"

@@ -6,7 +6,9 @@
 #        characterize (logic cells) and write the piece
 #        lib/pieces/<cn>__<corner>.lib (or OUT); returns the path
 #   axle::write_liberty_piece DATA OUT   write a piece from a dict of
-#        axle::characterize (or {kind physical cell CN corner C})
+#        axle::characterize (or {kind physical cell CN corner C}); an output
+#        rail carries its CLK arcs (rising_edge, falling_edge) and then its
+#        evaluate-through arcs (combinational, positive_unate, rise tables)
 #   axle::merge_liberty CORNER ?PIECEDIR? ?OUT?
 #        merge every piece of the corner into lib/axle__<corner>.lib
 #   axle::g6 SUBJECT FILES     G6 report build/reports/G6/SUBJECT.rpt
@@ -163,6 +165,28 @@ proc axle::lib::timing {data rail} {
     return $t
 }
 
+# Evaluate-through arcs to one output rail (the specification, section 6):
+# one timing group per input rail whose rise can raise RAIL, related to that
+# rail, combinational and positive_unate, with rise tables only (the rail's
+# fall is the precharge arc from CLK). index_1 is the input rail's
+# transition, index_2 the load. In the order of axle::char::through_arcs.
+proc axle::lib::through {data rail} {
+    set d [dict get $data drive]
+    set i1 [dict get $data index_1]; set i2 [dict get $data index_2]
+    set t ""
+    foreach a [dict get $data through] {
+        if {[dict get $a to] ne $rail} continue
+        append t "            timing () \{\n"
+        append t "                related_pin : \"[dict get $a from]\";\n"
+        append t "                timing_sense : \"positive_unate\";\n"
+        append t "                timing_type : \"combinational\";\n"
+        append t [axle::lib::table 16 cell_rise [axle::lib::tname del $d] $i1 $i2 [dict get $a delay]]
+        append t [axle::lib::table 16 rise_transition [axle::lib::tname del $d] $i1 $i2 [dict get $a trans]]
+        append t "            \}\n"
+    }
+    return $t
+}
+
 # Internal energy of one output rail, related to CLK.
 proc axle::lib::power {data rail} {
     set d [dict get $data drive]
@@ -188,6 +212,7 @@ proc axle::lib::pin {data port} {
         append t "            related_ground_pin : \"VGND\";\n"
         append t [axle::lib::power $data $port]
         append t [axle::lib::timing $data $port]
+        append t [axle::lib::through $data $port]
     } else {
         append t "            direction : \"input\";\n"
         if {$port eq "CLK"} { append t "            clock : \"true\";\n" }

@@ -5,19 +5,30 @@
 #        verilog/<cn>.v: both output rails low while CLK is low; while CLK
 #        is high, once every input is valid (exactly one rail high), the
 #        rails take the function and its complement and hold until CLK
-#        falls. The CLK-to-rail delays of the specify block are read from
-#        LIB (default lib/axle__tt_025C_1v80.lib): the cell_rise (evaluate)
-#        and cell_fall (precharge) entries at the middle CLK transition and
-#        middle load of the tables. Tap and fill: empty modules with supply
-#        ports, as sky130_fd_sc_hd does.
+#        falls. The delays of the specify block are read from LIB (default
+#        lib/axle__tt_025C_1v80.lib), each at the middle transition and
+#        middle load of its table: CLK to each rail, cell_rise (evaluate)
+#        and cell_fall (precharge); and each evaluate-through arc of the
+#        specification, section 6 (input rail r to output rail o, the arcs
+#        of axle::char::through_arcs), as the edge-sensitive path
+#        `(posedge r => (o +: r)) = (cell_rise);`: it sets the delay of o's
+#        rise when r's rise is the input change that raises o (CLK already
+#        high); o's fall, with CLK's fall, takes the CLK path. Tap and fill:
+#        empty modules with supply ports, as sky130_fd_sc_hd does.
 #   axle::g9 NAME DRIVE ?VFILE? ?LIB?  report build/reports/G9/<cn>.rpt
 #        (the old one deleted first); returns pass, or raises a one-line
 #        error naming the report on fail. A logic cell: every delay its
 #        model carries is compared with the Liberty entry (compared > 0,
-#        failed 0, worst_diff_ns and worst_key the largest difference). A
-#        physical cell: the Liberty holds its cell group with an area and
+#        failed 0, worst_diff_ns and worst_key the largest difference); the
+#        model carries one path per evaluate-through arc of the cell's
+#        function, and the Liberty one combinational, positive_unate group
+#        per arc with rise tables only (cell_rise, rise_transition), no
+#        other combinational group. A physical cell: the Liberty holds its cell group with an area and
 #        the four pg pins, and the model holds its module with no delay.
-#   axle::liberty_entry LIB CELL PIN TIMING_TYPE TABLE -> {index_1 index_2 rows}
+#   axle::liberty_entry LIB CELL PIN TIMING_TYPE TABLE ?RELATED?
+#        -> {index_1 index_2 rows} of the one timing group of PIN with
+#        TIMING_TYPE (and related_pin RELATED when given); two such groups
+#        fail
 
 namespace eval axle::vlog {}
 
@@ -27,32 +38,41 @@ proc axle::vlog::default_lib {} {
 }
 
 # A table of one timing group of a pin, from a Liberty file.
-proc axle::liberty_entry {lib cell pin ttype table} {
+proc axle::liberty_entry {lib cell pin ttype table {related ""}} {
     set parsed [axle::liberty_parse $lib]
     set types [dict create]
+    set rels [dict create]
     foreach kv $parsed {
         lassign $kv path vals
         if {[lindex $path end] eq "timing_type"} {
             dict set types [join [lrange $path 0 end-1] /] [lindex $vals 0]
         }
+        if {[lindex $path end] eq "related_pin"} {
+            dict set rels [join [lrange $path 0 end-1] /] [lindex $vals 0]
+        }
     }
     set res [dict create]
+    set groups {}
     foreach kv $parsed {
         lassign $kv path vals
         if {[llength $path] < 5} continue
-        set g [lrange $path 0 end-2]
-        set tg [join [lrange $path 0 end-2] /]
-        if {![string match "cell ($cell)*" [lindex $path 1]]} continue
-        if {![string match "pin ($pin)*" [lindex $path 2]]} continue
+        if {[lindex $path 1] ne "cell ($cell)"} continue
+        if {[lindex $path 2] ne "pin ($pin)"} continue
         if {![string match "timing ()*" [lindex $path 3]]} continue
-        if {![dict exists $types [join [lrange $path 0 3] /]]} continue
-        if {[dict get $types [join [lrange $path 0 3] /]] ne $ttype} continue
+        set tg [join [lrange $path 0 3] /]
+        if {![dict exists $types $tg]} continue
+        if {[dict get $types $tg] ne $ttype} continue
+        if {$related ne "" && (![dict exists $rels $tg] || [dict get $rels $tg] ne $related)} continue
         if {![string match "$table (*" [lindex $path 4]]} continue
+        if {$tg ni $groups} { lappend groups $tg }
         dict set res [lindex $path end] $vals
+    }
+    if {[llength $groups] > 1} {
+        axle::fail "Liberty $lib: [llength $groups] $ttype timing groups with $table for $cell pin $pin[expr {$related eq "" ? "" : " related to $related"}]"
     }
     foreach k {index_1 index_2 values} {
         if {![dict exists $res $k]} {
-            axle::fail "Liberty $lib: no $table $k for $cell pin $pin ($ttype)"
+            axle::fail "Liberty $lib: no $table $k for $cell pin $pin ($ttype[expr {$related eq "" ? "" : " from $related"}])"
         }
     }
     set n2 [llength [dict get $res index_2]]
@@ -84,6 +104,62 @@ proc axle::vlog::delays {name cn lib} {
         dict set d $rail [list [lindex $rr $i $j] [lindex $rf $i $j]]
     }
     return $d
+}
+
+# Evaluate-through delays {"r o" rise} of a cell from the Liberty file: the
+# cell_rise of the combinational group of pin o related to r, for each arc
+# of the cell's function (axle::char::through_arcs), at the model's point.
+proc axle::vlog::through_delays {name cn lib} {
+    lassign [axle::vlog::point] i j
+    set d [dict create]
+    foreach a [axle::char::through_arcs $name] {
+        set r [dict get $a from]; set o [dict get $a to]
+        lassign [axle::liberty_entry $lib $cn $o combinational cell_rise $r] -> -> rows
+        dict set d "$r $o" [lindex $rows $i $j]
+    }
+    return $d
+}
+
+# The combinational timing groups of cell CN in LIB: a list of {pin related
+# sense tables}, tables the sorted names of the groups' tables. Each must be
+# an arc of the cell's function, positive_unate, with cell_rise and
+# rise_transition and no other table; each arc must have its group.
+# Returns the count of groups; fails with one line naming the first miss.
+proc axle::vlog::through_groups {name cn lib} {
+    set g [dict create]
+    foreach kv [axle::liberty_parse $lib] {
+        lassign $kv path vals
+        if {[lindex $path 1] ne "cell ($cn)" || [llength $path] < 4} continue
+        if {![regexp {^pin \((.*)\)$} [lindex $path 2] -> pin]} continue
+        if {![string match "timing ()*" [lindex $path 3]]} continue
+        set k [join [lrange $path 2 3] /]
+        if {![dict exists $g $k]} { dict set g $k [dict create pin $pin related "" type "" sense "" tables {}] }
+        if {[llength $path] == 5 && [lindex $path 4] in {related_pin timing_type timing_sense}} {
+            set f [dict get {related_pin related timing_type type timing_sense sense} [lindex $path 4]]
+            dict set g $k $f [lindex $vals 0]
+        } elseif {[llength $path] == 5 && $vals eq "group"} {
+            dict set g $k tables [lsort [concat [dict get $g $k tables] [list [lindex [split [lindex $path 4] " "] 0]]]]
+        }
+    }
+    set want [lmap a [axle::char::through_arcs $name] {list [dict get $a from] [dict get $a to]}]
+    set seen {}
+    dict for {k x} $g {
+        if {[dict get $x type] ne "combinational"} continue
+        set arc [list [dict get $x related] [dict get $x pin]]
+        if {$arc ni $want} { axle::fail "Liberty $lib: $cn has a combinational group [join $arc { -> }] that is no evaluate-through arc of its function" }
+        if {$arc in $seen} { axle::fail "Liberty $lib: $cn has two combinational groups [join $arc { -> }]" }
+        lappend seen $arc
+        if {[dict get $x sense] ne "positive_unate"} {
+            axle::fail "Liberty $lib: $cn arc [join $arc { -> }] has timing_sense '[dict get $x sense]', not positive_unate"
+        }
+        if {[dict get $x tables] ne {cell_rise rise_transition}} {
+            axle::fail "Liberty $lib: $cn arc [join $arc { -> }] has tables '[dict get $x tables]', not cell_rise and rise_transition only"
+        }
+    }
+    foreach arc $want {
+        if {$arc ni $seen} { axle::fail "Liberty $lib: $cn has no combinational group [join $arc { -> }]" }
+    }
+    return [llength $seen]
 }
 
 proc axle::vlog::expr_of {name o} {
@@ -126,8 +202,9 @@ proc axle::vlog::text {name drive lib} {
     append t "// section 4). CLK low: both output rails low (precharge). CLK high: once\n"
     append t "// every input has exactly one rail high, the rails take the function and\n"
     append t "// its complement and hold until CLK falls. Delays: [file tail $lib],\n"
-    append t "// CLK transition [format %g $i1] ns, load [format %g $i2] pF (cell_rise: evaluate,\n"
-    append t "// cell_fall: precharge).\n"
+    append t "// transition [format %g $i1] ns, load [format %g $i2] pF (CLK: cell_rise evaluate,\n"
+    append t "// cell_fall precharge; posedge of an input rail: the evaluate-through\n"
+    append t "// arc's cell_rise).\n"
     append t "`timescale 1ns / 1fs\n`celldefine\n"
     set pre [lrange $ports 0 [expr {[lsearch $ports VGND] - 1}]]
     set post [lrange $ports [expr {[lsearch $ports VPWR] + 1}] end]
@@ -161,6 +238,12 @@ proc axle::vlog::text {name drive lib} {
     foreach p $outs {
         lassign [dict get $dl $p] r f
         append t [format "        (CLK => %s) = (%.6f, %.6f);\n" $p $r $f]
+    }
+    # evaluate-through arcs: the output rail's rise when the input rail's
+    # rise raises it (CLK high)
+    dict for {k d} [axle::vlog::through_delays $name $cn $lib] {
+        lassign $k r o
+        append t [format "        (posedge %s => (%s +: %s)) = (%.6f);\n" $r $o $r $d]
     }
     append t "    endspecify\n"
     append t "endmodule\n`endcelldefine\n"
@@ -255,7 +338,10 @@ proc axle::vlog::liberty_cell {cn lib} {
 proc axle::vlog::g9_compare {name cn vfile lib tol} {
     set v [axle::read_file $vfile]
     set dl [axle::vlog::delays $name $cn $lib]
+    set ngroups [axle::vlog::through_groups $name $cn $lib]
+    set tl [axle::vlog::through_delays $name $cn $lib]
     set found [dict create]
+    set thru [dict create]
     foreach line [split $v \n] {
         if {[regexp {^\s*\(\s*CLK\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*(\S+)\s*,\s*(\S+)\s*\)\s*;\s*$} $line -> p r f]} {
             if {![string is double -strict $r] || ![string is double -strict $f]} {
@@ -264,6 +350,13 @@ proc axle::vlog::g9_compare {name cn vfile lib tol} {
             if {[dict exists $found $p]} { axle::fail "$vfile: two CLK => $p delays" }
             if {$p ni [axle::char::out_rails $name]} { axle::fail "$vfile: delay to unknown pin $p" }
             dict set found $p [list $r $f]
+        } elseif {[regexp {^\s*\(\s*posedge\s+(\w+)\s*=>\s*\(\s*(\w+)\s*\+:\s*(\w+)\s*\)\s*\)\s*=\s*\(\s*(\S+)\s*\)\s*;\s*$} $line -> r o src d]} {
+            if {![string is double -strict $d] || $src ne $r} {
+                axle::fail "$vfile: unparsed delay line '[string trim $line]'"
+            }
+            if {![dict exists $tl "$r $o"]} { axle::fail "$vfile: path $r => $o is no evaluate-through arc of $cn" }
+            if {[dict exists $thru "$r $o"]} { axle::fail "$vfile: two $r => $o delays" }
+            dict set thru "$r $o" $d
         } elseif {[regexp {=>|\*>|specparam|\$setup|\$hold|\$width|\$recovery|\$removal|\$period} $line]} {
             axle::fail "$vfile: unparsed timing line '[string trim $line]'"
         }
@@ -288,5 +381,23 @@ proc axle::vlog::g9_compare {name cn vfile lib tol} {
             }
         }
     }
-    return [list compared $n failed $bad worst_diff_ns [format %.3g $worst] worst_key $wkey first_failure $first]
+    set nt 0
+    dict for {k lv} $tl {
+        lassign $k r o
+        if {![dict exists $thru $k]} { axle::fail "$vfile: no posedge $r => $o delay" }
+        set vv [dict get $thru $k]
+        incr n
+        incr nt
+        set d [expr {abs($vv - $lv)}]
+        if {$d > $worst} {
+            set worst $d
+            set wkey "$r -> $o rise"
+        }
+        if {$d > $tol} {
+            incr bad
+            if {$first eq "none"} { set first "$r -> $o rise: Verilog $vv ns, Liberty $lv ns" }
+        }
+    }
+    return [list compared $n compared_through $nt liberty_through_groups $ngroups failed $bad \
+        worst_diff_ns [format %.3g $worst] worst_key $wkey first_failure $first]
 }

@@ -246,6 +246,7 @@ ROWS = {
     "pins": ("reports/pins/dpl_nand2_1.rpt", ("pin_set", "differs"), "failing_pins"),
     "balance": ("reports/balance/dpl_nand2_1.rpt", ("target", "unmet"), "nsd"),
     "yosys": ("reports/yosys/axle.rpt", ("run_slang", "failed"), "runs_ok"),
+    "compare": ("reports/compare/dpl_nand2_1.rpt", ("kit_lib_check", "fail"), "kit_lib_ns"),
 }
 
 

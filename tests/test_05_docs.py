@@ -53,14 +53,15 @@ def precision_of(s):
     return 0.5 * 10 ** (-dec)
 
 
-def liberty_table(lib, cell, pin, ttype, table):
+def liberty_table(lib, cell, pin, ttype, table, related=""):
     """index_1, index_2 and rows of a table, read by the package's Liberty
-    reader (axle::liberty_entry)."""
+    reader (axle::liberty_entry; RELATED picks the group of that related
+    pin)."""
     script = ("lappend auto_path {%s}\npackage require axle\n"
-              "if {[catch {lassign [axle::liberty_entry {%s} %s %s %s %s] i1 i2 rows} e]} "
+              "if {[catch {lassign [axle::liberty_entry {%s} %s %s %s %s {%s}] i1 i2 rows} e]} "
               "{puts stderr $e; exit 1}\n"
               "puts \"I1 $i1\"; puts \"I2 $i2\"; foreach r $rows {puts \"ROW $r\"}\n"
-              % (ROOT / "tcl", lib, cell, pin, ttype, table))
+              % (ROOT / "tcl", lib, cell, pin, ttype, table, related))
     r = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     assert r.returncode == 0, f"Liberty {lib}: {r.stderr.strip()}"
     got = {"I1": [], "I2": [], "ROW": []}
@@ -90,16 +91,21 @@ def read_report(path):
 
 def check_row(figure, cond, value, source, build=BUILD, root=ROOT):
     """Raise AssertionError when VALUE is not what SOURCE holds."""
-    m = re.match(r"Liberty `?(lib/axle__(\w+)\.lib)`?, (\w+) (\w+) (\w+) (\w+) at index_1 (%s), index_2 (%s)$"
+    m = re.match(r"Liberty `?(lib/axle__(\w+)\.lib)`?, (\w+) (\w+) (\w+) (\w+)(?: from (\w+))? at index_1 (%s), index_2 (%s)$"
                  % (NUM, NUM), source)
     if m:
-        lib, corner, cell, pin, ttype, table, x, y = m.groups()
+        lib, corner, cell, pin, ttype, table, related, x, y = m.groups()
         assert corner in cond, f"{figure}: conditions '{cond}' do not name the corner {corner}"
-        assert re.search(r"CLK transition %s ns" % re.escape(x), cond), \
-            f"{figure}: conditions '{cond}' do not name the CLK transition {x} ns of the table point"
+        # index_1 is CLK's transition for a CLK arc, the input rail's for an
+        # evaluate-through (combinational) arc
+        edge = "input transition" if ttype == "combinational" else "CLK transition"
+        assert (ttype == "combinational") == bool(related), \
+            f"{figure}: source '{source}': a combinational arc names its input rail ('from <rail>'), a CLK arc does not"
+        assert re.search(r"%s %s ns" % (edge, re.escape(x)), cond), \
+            f"{figure}: conditions '{cond}' do not name the {edge} {x} ns of the table point"
         assert re.search(r"%s pF" % re.escape(y), cond), \
             f"{figure}: conditions '{cond}' do not name the load {y} pF of the table point"
-        i1, i2, rows = liberty_table(root / lib, cell, pin, ttype, table)
+        i1, i2, rows = liberty_table(root / lib, cell, pin, ttype, table, related or "")
         xi = [k for k, v in enumerate(i1) if abs(v - float(x)) < 1e-9]
         yi = [k for k, v in enumerate(i2) if abs(v - float(y)) < 1e-9]
         assert xi and yi, f"{figure}: no table point index_1 {x}, index_2 {y} in {lib}"
@@ -193,6 +199,27 @@ def test_check_row_liberty_point_and_value():
     # the fall table read for a rise figure (a swapped edge) holds another value
     with pytest.raises(AssertionError):
         check_row("d", cond, "%.4f ns" % v, src.replace("rising_edge cell_rise", "falling_edge cell_fall"))
+
+
+def test_check_row_through_arc_names_its_rail():
+    """An evaluate-through figure reads the combinational group of the rail it
+    names: another rail's group, a CLK arc's conditions or a missing rail
+    fail."""
+    lib = "lib/axle__tt_025C_1v80.lib"
+    i1, i2, rows = liberty_table(ROOT / lib, "dpl_nand2_1", "X_F", "combinational", "cell_rise", "B_F")
+    _, _, other = liberty_table(ROOT / lib, "dpl_nand2_1", "X_F", "combinational", "cell_rise", "A_F")
+    x, y = i1[1], i2[2]
+    v = rows[1][2]
+    assert abs(other[1][2] - v) > 1e-4, "the two rails' groups must differ for this test"
+    cond = "tt_025C_1v80, input transition %g ns, %g pF on each rail" % (x, y)
+    src = "Liberty %s, dpl_nand2_1 X_F combinational cell_rise from B_F at index_1 %g, index_2 %g" % (lib, x, y)
+    check_row("d", cond, "%.6f ns" % v, src)
+    with pytest.raises(AssertionError):
+        check_row("d", cond, "%.6f ns" % v, src.replace("from B_F", "from A_F"))
+    with pytest.raises(AssertionError):
+        check_row("d", cond, "%.6f ns" % v, src.replace(" from B_F", ""))
+    with pytest.raises(AssertionError):
+        check_row("d", cond.replace("input transition", "CLK transition"), "%.6f ns" % v, src)
 
 
 # --- section 16 on the unmet list ------------------------------------------------

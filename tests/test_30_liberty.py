@@ -588,8 +588,9 @@ def g9(lib, vfile, libfile, name="dpl_nand2"):
 
 
 def test_g9_verilog_equals_liberty(lib):
+    # CLK to each rail, rise and fall (4), and the four evaluate-through arcs
     rp = g9(lib, lib["verilog"], lib["merged"][TT])
-    assert rp["verdict"] == "pass" and rp["compared"] == "4", rp
+    assert rp["verdict"] == "pass" and rp["compared"] == "8" and rp["compared_through"] == "4", rp
     rp = g9(lib, lib["dir"] / "dpl_tap_1.v", lib["merged"][TT], "dpl_tap")
     assert rp["verdict"] == "pass"
 

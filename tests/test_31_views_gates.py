@@ -357,7 +357,9 @@ def test_g9_committed_passes(env, cell):
     assert rp["liberty_cell"] == cell and rp["liberty_pg_pins"] == "VGND VNB VPB VPWR", rp
     assert float(rp["liberty_area"]) > 0 and rp["failed"] == "0"
     if cell == LOGIC:
-        assert rp["compared"] == "4", rp
+        # CLK to each rail, rise and fall, and the evaluate-through arcs
+        # (tests/test_33_through.py)
+        assert rp["compared"] == "8" and rp["compared_through"] == "4", rp
     else:
         assert rp["compared"] == "0", rp
 

@@ -10,6 +10,11 @@ section 6; issue 5, items 1 and 8).
   count fail; the largest ratio is taken in both orders.
 - The leakage settle check (axle::char::leak_settled) on both sides, and a
   waveform that ends before the measured period fails.
+- An evaluate-through run (issue 6, item 1): its delay from the late rail
+  is one more figure of the steady-state check (each side of its limit);
+  axle::char::measure on a made-up piecewise-linear waveform gives the
+  output rail's 50 % rise less the late rail's, and fails when the late
+  rail starts to rise before CLK is high.
 - ngspice started by the package (axle::spice::start) leaves nothing in HOME:
   axle::dc_fill runs with HOME set to an empty folder, which must stay empty.
 - The planted patch tests/patches/steady_dc_start.patch (the measured
@@ -438,3 +443,102 @@ def test_dc_start_patch_fails_independent(dc_start, indep_tt):
 def test_dc_start_runs_leave_home_empty(dc_start, case):
     left = sorted(p.name for p in dc_start[case]["home"].iterdir())
     assert left == [], f"{case}: the characterization and G10 left {left} in HOME"
+
+
+# --- evaluate-through runs: the steady-state check and the late rail ----------------
+
+def thru_point(d):
+    """one_point() of an evaluate-through run: X's figures hold thru_delay D."""
+    p = one_point()
+    assert p.startswith("X {rail X_T ")
+    return p.replace("X {rail X_T ", "X {rail X_T thru_delay %r " % d, 1)
+
+
+def test_steady_check_counts_the_through_delay(env):
+    """A run with a late rail (an evaluate-through run) also compares its
+    delay from the late rail: one figure more than a CLK run."""
+    r = check(env, thru_point(0.19), thru_point(0.19))
+    assert r.returncode == 0, r.stderr
+    assert int(r.stdout.strip()) == 10
+
+
+@pytest.mark.parametrize("f,ok", [(1.0098, True), (1.0102, False), (0.9902, True), (0.9898, False)])
+def test_steady_check_through_delay_limit(env, f, ok):
+    """The through delay of the measured period against the period before:
+    just inside and just past the relative allowance (1 % of 0.19 ns is
+    larger than 0.5 ps), each side."""
+    r = check(env, thru_point(0.19), thru_point(0.19 * f))
+    assert (r.returncode == 0) == ok, r.stderr
+    if not ok:
+        assert "thru_delay" in r.stderr and "vector 11" in r.stderr, r.stderr
+
+
+def late_wave(corner, slew, delay, late_start=None):
+    """A made-up waveform of a through run of dpl_nand2, vector 11, A_T
+    late: piecewise linear (exact at its breakpoints), in the bench's
+    timing (axle::char::through_timing); X_T crosses 50 % DELAY ns after
+    A_T does in every period. LATE_START overrides the start of A_T's ramp
+    after CLK's 50 % point. Returns (tm-script, wave-script)."""
+    vdd = SPEC["corners"][corner]["vdd"]
+    frac = (LIB["slew_upper_pct"] - LIB["slew_lower_pct"]) / 100.0
+    T0 = SPEC["functional"]["period_ns"][corner]
+    R = SPEC["functional"]["input_slew_ns"] / frac
+    Rl = slew / frac
+    start = R / 2 + SPEC["functional"]["input_lead_ns"] if late_start is None else late_start
+    H = max(T0 / 2, R / 2 + SPEC["functional"]["input_lead_ns"] + Rl + T0 / 8)
+    T = 2 * H
+    tr = 0.05
+    sig = {"clk": [(0, 0)], "a_t": [(0, 0)], "b_t": [(0, 0)], "x_t": [(0, 0)]}
+    for k in range(3):
+        r50, f50 = k * T + H, (k + 1) * T
+        sig["clk"] += [(r50 - R / 2, 0), (r50 + R / 2, vdd), (f50 - R / 2, vdd), (f50 + R / 2, 0)]
+        a0 = r50 + start
+        sig["a_t"] += [(a0, 0), (a0 + Rl, vdd), (f50 - R / 2, vdd), (f50 + R / 2, 0)]
+        b50 = r50 - SPEC["functional"]["input_lead_ns"]
+        sig["b_t"] += [(b50 - R / 2, 0), (b50 + R / 2, vdd), (f50 - R / 2, vdd), (f50 + R / 2, 0)]
+        x50 = a0 + Rl / 2 + delay
+        sig["x_t"] += [(x50 - tr / 2, 0), (x50 + tr / 2, vdd), (f50 + 0.1 - tr / 2, vdd), (f50 + 0.1 + tr / 2, 0)]
+    tend = 3 * T + H
+    times = sorted({t for pts in sig.values() for t, _ in pts} | {tend})
+
+    def at(pts, t):
+        for (ta, va), (tb, vb) in zip(pts, pts[1:]):
+            if ta <= t <= tb:
+                return va if tb == ta else va + (vb - va) * (t - ta) / (tb - ta)
+        return pts[-1][1]
+    cols = {"time": [t * 1e-9 for t in times]}
+    for n, pts in sig.items():
+        cols["v(%s)" % n] = [at(pts, t) for t in times]
+    zero = [0.0] * len(times)
+    cols["v(x_f)"] = zero
+    for n in ("i(vvpwr)", "i(vvpb)", "i(vin_clk)", "i(vin_a_t)", "i(vin_a_f)", "i(vin_b_t)", "i(vin_b_f)"):
+        cols[n] = zero
+    w = "set w [dict create %s]" % " ".join("{%s} {%s}" % (k, " ".join(repr(x) for x in v)) for k, v in cols.items())
+    tm = "set tm [axle::char::through_timing %s %r]\ndict set tm late A_T\n" % (corner, slew)
+    if late_start is not None:
+        tm += "dict set tm late_start %r\n" % late_start
+    return tm, w
+
+
+@pytest.mark.parametrize("delay", [0.19, -0.1])
+def test_through_delay_is_from_the_late_rail(env, delay):
+    """measure (both periods) gives thru_delay = the output rail's 50 %
+    rise less the late rail's 50 % rise (a negative one too: a slow input
+    ramp may cross 50 % after the output does), and the late rail's start
+    to its 50 % point."""
+    tm, w = late_wave(TT, 0.6, delay)
+    r = run_tcl(tm + w + "\nset m [axle::char::measure dpl_nand2 %s $tm $w {A 1 B 1} 0.005 {at a point}]\n"
+                "puts \"[dict get $m X thru_delay] [dict get $m late_start_to_50]\"" % TT, env=env)
+    d, s50 = map(float, r.stdout.split())
+    frac = (LIB["slew_upper_pct"] - LIB["slew_lower_pct"]) / 100.0
+    assert d == pytest.approx(delay, abs=1e-9)
+    assert s50 == pytest.approx(0.6 / frac * 0.49, abs=1e-9)
+
+
+def test_late_rail_before_clk_is_high_fails(env):
+    """A late rail that starts to rise while CLK is still on its ramp (its
+    start at CLK's 50 % point) fails."""
+    tm, w = late_wave(TT, 0.6, 0.19, late_start=0.0)
+    r = run_tcl(tm + w + "\naxle::char::measure dpl_nand2 %s $tm $w {A 1 B 1} 0.005 {at a point}" % TT,
+                env=env, check=False)
+    assert r.returncode != 0 and "before CLK is high" in r.stderr and "A_T" in r.stderr, r.stderr

@@ -13,9 +13,14 @@ G12 of section 11).
 - The verdicts (flow/common/verdict.py): each timing and route figure just
   past its limit on each side, a missing, truncated or garbled input, a
   wrong corner/RC pairing, and the two-corner block verdict with one corner
-  failing in either order.
+  failing in either order, in timing and in the block simulated after
+  extraction (flow/common/blocksim.py, judged on the case files of
+  tests/test_61_blocksim.py); a simulation report missing or of a missing
+  corner fails the block.
 - The reports `make check` leaves in build/blocks/spine3 (the real cells):
-  every report passes and the SDC and RC rules used are the specification's.
+  every report passes (the simulation reports too) and the SDC and RC rules
+  used are the specification's; the flow deletes old reports, the
+  simulation's run folders and extraction before it checks its tools.
 - The LVS reference netlist (flow/common/v2spice.py): the tap's pins joined
   in its reference take the joined pin's net, a resistor just above 0 ohm
   is a device, and a pin left open, joined pins on two nets, an unknown
@@ -447,20 +452,49 @@ def test_route_bad_input_fails(tmp_path, case):
     assert route(tmp_path, figs, drt)["verdict"] == "fail"
 
 
-def block_reports(tmp, fail_corner=None):
-    """A full set of passing sub-reports, one corner failing if asked."""
+def sim(tmp, corner, sta=None):
+    """The report of the block simulated after extraction
+    (flow/common/blocksim.py), judged on the hand-made waveform and model
+    samples of tests/cases/block (see tests/test_61_blocksim.py)."""
+    sdc = write_sdc(tmp) if not (tmp / "spine3.sdc").exists() else tmp / "spine3.sdc"
+    out = tmp / f"spine3.sim.{corner}.rpt"
+    r = run(["python3", COMMON / "blocksim.py", "judge", "--block", "spine3", "--corner", corner,
+             "--spec", SPECFILE, "--verilog", ROOT / "flow" / "spine3" / "spine3.v",
+             "--sta", sta or CASES / f"sta_{corner}.txt", "--sdc", sdc, "--wave", CASES / f"sim_{corner}.dat",
+             "--model", CASES / f"model_{corner}.txt", "--out", out])
+    assert r.returncode == 0, r.stderr
+    return out
+
+
+def block_reports(tmp, fail_corner=None, kind="timing"):
+    """A full set of passing sub-reports, one corner failing if asked (its
+    timing report, or with KIND "sim" its simulation report: OpenSTA's
+    arrival 0.5 ns off the simulated one)."""
     reps = [tmp / "spine3.route.rpt"]
     route(tmp, CASES / "route.txt", CASES / "drt_empty.rpt")
     for c in CI:
         src = CASES / f"sta_{c}.txt"
-        if c == fail_corner:
+        if c == fail_corner and kind == "timing":
             src = with_line(src, "setup_wns_ns", "-0.001000", tmp / f"f_{c}.txt")
         timing(tmp, src, c)
         reps.append(tmp / f"spine3.timing.{c}.rpt")
     for n in ("drc_pass.rpt", "lvs_pass.rpt"):
         shutil.copy(CASES / n, tmp / n)
         reps.append(tmp / n)
+    for c in CI:
+        sta = None
+        if c == fail_corner and kind == "sim":
+            v = float(report_line(CASES / f"sta_{c}.txt", "arrival_sdc_Y_T_ns")) + 0.5
+            sta = with_line(CASES / f"sta_{c}.txt", "arrival_sdc_Y_T_ns", "%.6f" % v, tmp / f"s_{c}.txt")
+        reps.append(sim(tmp, c, sta))
     return reps
+
+
+def report_line(path, key):
+    for l in Path(path).read_text().splitlines():
+        if l.startswith(key + ": "):
+            return l.split(": ", 1)[1]
+    raise AssertionError(f"no {key} in {path}")
 
 
 def block(tmp, reps):
@@ -475,23 +509,31 @@ def test_block_all_pass(tmp_path):
     assert block(tmp_path, block_reports(tmp_path))["verdict"] == "pass"
 
 
+@pytest.mark.parametrize("kind", ["timing", "sim"])
 @pytest.mark.parametrize("corner", CI)
-def test_block_one_corner_fails(tmp_path, corner):
+def test_block_one_corner_fails(tmp_path, corner, kind):
     """One corner failing while the other passes fails the block, for each
-    corner in turn (both orders)."""
-    reps = block_reports(tmp_path, fail_corner=corner)
+    corner in turn (both orders), in timing and in the simulation after
+    extraction."""
+    reps = block_reports(tmp_path, fail_corner=corner, kind=kind)
     rep = block(tmp_path, reps)
     assert rep["verdict"] == "fail"
-    assert rep[f"spine3.timing.{corner}.rpt"] == "fail"
+    assert rep[f"spine3.{kind}.{corner}.rpt"] == "fail"
     for c in CI:
-        if c != corner:
-            assert rep[f"spine3.timing.{c}.rpt"] == "pass"
+        for k in ("timing", "sim"):
+            if (c, k) != (corner, kind):
+                assert rep[f"spine3.{k}.{c}.rpt"] == "pass"
 
 
-@pytest.mark.parametrize("case", ["missing", "truncated", "no_verdict", "lvs_fail", "corner_absent"])
+@pytest.mark.parametrize("case", ["missing", "truncated", "no_verdict", "lvs_fail", "corner_absent",
+                                  "sim_corner_absent", "sim_missing"])
 def test_block_bad_report_fails(tmp_path, case):
     reps = block_reports(tmp_path)
-    if case == "missing":
+    if case == "sim_corner_absent":
+        reps = [r for r in reps if not r.name.startswith("spine3.sim.%s" % CI[0])]
+    elif case == "sim_missing":
+        (tmp_path / f"spine3.sim.{CI[-1]}.rpt").unlink()
+    elif case == "missing":
         reps[-1].unlink()
     elif case == "truncated":
         t = reps[1].read_text().splitlines()
@@ -512,7 +554,7 @@ def test_block_built_and_passes():
     rep = report(OUT / "spine3.rpt")
     assert rep["verdict"] == "pass", rep.get("reason")
     for n in ["spine3.route.rpt", "spine3.drc_magic.rpt", "spine3.drc_klayout.rpt", "spine3.lvs.rpt"] + \
-            [f"spine3.timing.{c}.rpt" for c in CI]:
+            [f"spine3.timing.{c}.rpt" for c in CI] + [f"spine3.sim.{c}.rpt" for c in CI]:
         assert report(OUT / n)["verdict"] == "pass", n
 
 
@@ -524,14 +566,20 @@ def test_flow_deletes_old_reports_before_it_checks_tools(tmp_path):
     out = tmp_path / "build" / "blocks" / "spine3"
     out.mkdir(parents=True)
     old = ["spine3.rpt", "spine3.route.rpt", "spine3.lvs.rpt", "spine3.drc_magic.rpt",
-           "spine3.drc_klayout.rpt"] + [f"spine3.timing.{c}.rpt" for c in CI]
+           "spine3.drc_klayout.rpt"] + [f"spine3.timing.{c}.rpt" for c in CI] + \
+        [f"spine3.sim.{c}.rpt" for c in CI]
     for n in old:
         (out / n).write_text("verdict: pass\nreason: ok\n")
     (out / "spine3.nom.spef.done").write_text("")
+    # the simulation's run folders and extraction of an earlier run
+    for d in [out / "sim" / c for c in CI] + [out / "magic" / "pex"]:
+        d.mkdir(parents=True)
+        (d / "old").write_text("")
     r = run(["make", "--no-print-directory", "-C", ROOT / "flow", "spine3", f"BUILD={tmp_path / 'build'}",
              "KLAYOUT=nokit_klayout_missing"])
     assert r.returncode != 0 and "flow: missing tool: nokit_klayout_missing" in r.stderr, r.stderr
     assert not list(out.glob("*.rpt")) and not list(out.glob("*.spef.done")), sorted(os.listdir(out))
+    assert not (out / "sim").exists() and not (out / "magic" / "pex").exists()
 
 
 def test_block_used_spec_sdc_and_rc(tmp_path):

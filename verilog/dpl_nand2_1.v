@@ -2,8 +2,9 @@
 // section 4). CLK low: both output rails low (precharge). CLK high: once
 // every input has exactly one rail high, the rails take the function and
 // its complement and hold until CLK falls. Delays: axle__tt_025C_1v80.lib,
-// CLK transition 0.2 ns, load 0.005 pF (cell_rise: evaluate,
-// cell_fall: precharge).
+// transition 0.2 ns, load 0.005 pF (CLK: cell_rise evaluate,
+// cell_fall precharge; posedge of an input rail: the evaluate-through
+// arc's cell_rise).
 `timescale 1ns / 1fs
 `celldefine
 module dpl_nand2_1 (A_T, A_F, B_T, B_F, CLK,
@@ -48,6 +49,10 @@ module dpl_nand2_1 (A_T, A_F, B_T, B_F, CLK,
     specify
         (CLK => X_T) = (0.201829, 0.327119);
         (CLK => X_F) = (0.200561, 0.329653);
+        (posedge A_T => (X_T +: A_T)) = (0.236211);
+        (posedge A_F => (X_F +: A_F)) = (0.235018);
+        (posedge B_T => (X_T +: B_T)) = (0.229603);
+        (posedge B_F => (X_F +: B_F)) = (0.210323);
     endspecify
 endmodule
 `endcelldefine

@@ -3,7 +3,14 @@
 # LVS (hierarchical ext2spice, lvs style). Run as
 #   magic -dnull -noconsole -rcfile <kit magicrc> flow/common/magic_signoff.tcl
 # Environment: AXLE_BLOCK, AXLE_OUT (build/blocks/<block>).
-# Writes <block>.drc_magic.rpt (of a flattened copy), magic/<block>.lvs.spice, magic/extract.log.
+# Writes <block>.drc_magic.rpt (of a flattened copy), magic/<block>.lvs.spice,
+# magic/extract.log, and magic/pex/<block>.pex.spice: the extraction for
+# simulation (the specification, section 10.2: the block works after
+# extraction), made as axle::extract_cell (tcl/extract.tcl) makes a cell's:
+# the flattened copy, style ngspice(), every parasitic capacitance to
+# substrate and between nets (cthresh 0, no resistance), one flat subcircuit
+# named <block>, its ports the block's pins (VPB and VNB are the same nets
+# as VPWR and VGND through the wells and taps, so Magic names them so).
 # Magic exits 0 after a Tcl error, so every step is caught and the exit
 # status set here: 1 when the script could not run to its end (a DRC fail
 # is in the report and is not an exit status).
@@ -53,6 +60,42 @@ if {[catch {
     if {![file readable [file join $work $block.lvs.spice]]} {
         error "magic_signoff: ext2spice wrote no [file join $work $block.lvs.spice]"
     }
+    # the extraction for simulation, of the flattened copy written above,
+    # in its own folder (its .ext files apart from the LVS extraction's)
+    set pexd [file join $work pex]
+    file mkdir $pexd
+    load $flat
+    select top cell
+    cd $pexd
+    extract path $pexd
+    extract style ngspice()
+    extract do capacitance
+    extract do coupling
+    extract no resistance
+    extract no length
+    extract all
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice rthresh infinite
+    ext2spice subcircuit on
+    ext2spice subcircuit top on
+    ext2spice hierarchy off
+    ext2spice scale off
+    ext2spice global off
+    ext2spice merge none
+    ext2spice short voltage
+    set tmp [file join $pexd ${block}_flat.spice]
+    ext2spice -p $pexd -o $tmp ${block}_flat
+    cd $work
+    if {![file readable $tmp]} { error "magic_signoff: ext2spice wrote no $tmp" }
+    set txt [axle::extract_rename [axle::read_file $tmp] ${block}_flat $block]
+    if {[axle::spice_ports $txt $block] eq ""} {
+        error "magic_signoff: no '.subckt $block' line with ports in $tmp"
+    }
+    set ndev [axle::extract_check_models $block pex $txt]
+    if {$ndev == 0} { error "magic_signoff: no device in the extraction $tmp" }
+    axle::write_atomic [file join $pexd $block.pex.spice] $txt
+    puts "magic_signoff: [file join $pexd $block.pex.spice]: $ndev devices"
 } err]} {
     puts stderr "magic_signoff: error: [lindex [split $err \n] 0]"
     set status 1

@@ -5,6 +5,7 @@
 #   tclsh spec.tcl rules RC             the kit's OpenRCX rule file (rc_rules.RC)
 #   tclsh spec.tcl sdc BLOCK FILE       write the block's SDC (sdc, derate, limits)
 #   tclsh spec.tcl tile BLOCK LEFDIR    axle::tile BLOCK -lefdir LEFDIR (the row file)
+#   tclsh spec.tcl value KEY...         one number of spec.json (axle::spec KEY...)
 # A bad call prints one line and exits 1.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname [file dirname $here]] tcl]
@@ -66,6 +67,15 @@ if {[catch {
             lassign [lrange $args_ 1 2] block lefdir
             if {$lefdir eq ""} { axle::fail "spec: usage: spec.tcl tile BLOCK LEFDIR" }
             puts [axle::tile $block -lefdir $lefdir]
+        }
+        value {
+            set keys [lrange $args_ 1 end]
+            if {$keys eq ""} { axle::fail "spec: usage: spec.tcl value KEY..." }
+            set v [axle::spec {*}$keys]
+            if {![string is double -strict $v]} {
+                axle::fail "spec: [join $keys .] is not a number: '$v' ([axle::specfile])"
+            }
+            puts $v
         }
         default { axle::fail "spec: unknown request '[lindex $args_ 0]'" }
     }

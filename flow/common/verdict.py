@@ -13,7 +13,9 @@ section 10.2, gate G12), from the figures the flow's tools wrote.
         max_capacitance violation.
     python3 verdict.py block  OUT SPEC REPORT...
         Pass: every report exists, is whole and passes, and a timing report
-        is given for every corner of ci_corners.
+        (<block>.timing.<corner>.rpt) and a report of the block simulated
+        after extraction (<block>.sim.<corner>.rpt, blocksim.py) are given
+        for every corner of ci_corners.
 
 Each report starts with `verdict: pass|fail`, then `key: value` lines, a
 `reason:` line and a last line `end: <kind>`. A missing, truncated or
@@ -208,6 +210,7 @@ def block(out, spec, reports):
     why = []
     figs = []
     corners_seen = set()
+    sim_seen = set()
     for r in reports:
         v, err = sub_report(r)
         if err:
@@ -220,9 +223,13 @@ def block(out, spec, reports):
         for l in open(r):
             if l.startswith("corner: ") and ".timing." in os.path.basename(r):
                 corners_seen.add(l.split(": ", 1)[1].strip())
+            if l.startswith("corner: ") and ".sim." in os.path.basename(r):
+                sim_seen.add(l.split(": ", 1)[1].strip())
     for c in spec["ci_corners"]:
         if c not in corners_seen:
             why.append("no timing report for corner %s" % c)
+        if c not in sim_seen:
+            why.append("no report of the block simulated after extraction for corner %s" % c)
     if not reports:
         why.append("no report given")
     return write(out, "block", "pass" if not why else "fail", figs, why)

@@ -80,26 +80,26 @@ library ("axle__tt_025C_1v80") {
     }
     cell ("dpl_nand2_1") {
         area : 30.0288000000;
-        cell_leakage_power : 0.6610757325;
+        cell_leakage_power : 0.6610757438;
         leakage_power () {
             when : "!A_T&A_F&!B_T&B_F&CLK";
-            value : 0.5664552959;
+            value : 0.5664553864;
         }
         leakage_power () {
             when : "!A_T&A_F&B_T&!B_F&CLK";
-            value : 0.5664568903;
+            value : 0.5664568966;
         }
         leakage_power () {
             when : "A_T&!A_F&!B_T&B_F&CLK";
-            value : 0.5664552526;
+            value : 0.5664552023;
         }
         leakage_power () {
             when : "A_T&!A_F&B_T&!B_F&CLK";
-            value : 0.5664577899;
+            value : 0.5664577953;
         }
         leakage_power () {
             when : "!A_T&!A_F&!B_T&!B_F&!CLK";
-            value : 1.0395534338;
+            value : 1.0395534385;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -256,6 +256,52 @@ library ("axle__tt_025C_1v80") {
                         "0.0533534771, 0.0603692647, 0.0767734168, 0.1137008177, 0.2228612387");
                 }
             }
+            timing () {
+                related_pin : "A_T";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.1343448081, 0.1455788444, 0.1736361359, 0.2395314737, 0.4106758581", \
+                        "0.1488934020, 0.1601200540, 0.1881787436, 0.2540699555, 0.4252226100", \
+                        "0.1967164783, 0.2080546168, 0.2362109064, 0.3020877010, 0.4732526359", \
+                        "0.2733161624, 0.2863122277, 0.3174735063, 0.3865244856, 0.5596280383", \
+                        "0.3341818481, 0.3508119093, 0.3902420372, 0.4696196008, 0.6474174643");
+                }
+                rise_transition ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.0353808000, 0.0454528184, 0.0735349280, 0.1512024733, 0.3870973301", \
+                        "0.0355027552, 0.0454302989, 0.0735571083, 0.1512233402, 0.3871026977", \
+                        "0.0360226813, 0.0460819122, 0.0740308910, 0.1515008773, 0.3871700244", \
+                        "0.0434501265, 0.0538878926, 0.0819918358, 0.1575412946, 0.3897124941", \
+                        "0.0584125806, 0.0718965813, 0.1035381349, 0.1754435720, 0.3965813732");
+                }
+            }
+            timing () {
+                related_pin : "B_T";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.1362487181, 0.1474750072, 0.1755545395, 0.2414424495, 0.4125283812", \
+                        "0.1502665764, 0.1614980038, 0.1895810089, 0.2554666507, 0.4265533543", \
+                        "0.1900184165, 0.2013808824, 0.2296033845, 0.2955355245, 0.4666687571", \
+                        "0.2544553883, 0.2673086221, 0.2983669441, 0.3676062795, 0.5406541562", \
+                        "0.3032832551, 0.3196317169, 0.3585411555, 0.4379118166, 0.6165654507");
+                }
+                rise_transition ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.0353978313, 0.0452854222, 0.0734874817, 0.1511679005, 0.3870711005", \
+                        "0.0353842125, 0.0452366042, 0.0734876448, 0.1511700414, 0.3870736639", \
+                        "0.0361481557, 0.0460308624, 0.0740569306, 0.1514907335, 0.3871552614", \
+                        "0.0423526792, 0.0530085824, 0.0815091300, 0.1574506107, 0.3895137712", \
+                        "0.0569075544, 0.0701264273, 0.1019369460, 0.1752795099, 0.3970562881");
+                }
+            }
         }
         pin ("X_F") {
             direction : "output";
@@ -326,6 +372,52 @@ library ("axle__tt_025C_1v80") {
                         "0.0336624853, 0.0399847876, 0.0558284015, 0.0950945443, 0.2114175188", \
                         "0.0367552346, 0.0429675337, 0.0583911904, 0.0966171400, 0.2119610170", \
                         "0.0536162842, 0.0605711610, 0.0768778722, 0.1138020823, 0.2227977062");
+                }
+            }
+            timing () {
+                related_pin : "A_F";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.1333092715, 0.1444370090, 0.1723479231, 0.2379890849, 0.4088592325", \
+                        "0.1478455841, 0.1589787817, 0.1868878514, 0.2525259103, 0.4233966403", \
+                        "0.1957755677, 0.2070094679, 0.2350184752, 0.3006406392, 0.4715319883", \
+                        "0.2719458808, 0.2848713890, 0.3159290865, 0.3847479972, 0.5575668152", \
+                        "0.3317085478, 0.3483054557, 0.3877108724, 0.4668764951, 0.6442993062");
+                }
+                rise_transition ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.0354531656, 0.0455746670, 0.0735574057, 0.1511091162, 0.3871380866", \
+                        "0.0356208457, 0.0456311946, 0.0736293815, 0.1511335584, 0.3871380768", \
+                        "0.0363286550, 0.0462117255, 0.0741112636, 0.1514407572, 0.3872191642", \
+                        "0.0438137646, 0.0543755222, 0.0822439350, 0.1575304170, 0.3897573847", \
+                        "0.0592637688, 0.0725855787, 0.1040291102, 0.1755299706, 0.3965168218");
+                }
+            }
+            timing () {
+                related_pin : "B_F";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.1114496321, 0.1214497983, 0.1467899930, 0.2086457960, 0.3768994623", \
+                        "0.1267219758, 0.1367372019, 0.1620897030, 0.2239302062, 0.3921970481", \
+                        "0.1745401541, 0.1847524824, 0.2103229109, 0.2722406755, 0.4405720852", \
+                        "0.2460978891, 0.2581782210, 0.2871804764, 0.3527292653, 0.5226492548", \
+                        "0.3021491566, 0.3175277896, 0.3541715091, 0.4300900248, 0.6047494375");
+                }
+                rise_transition ("axle_del_5x5_x1") {
+                    index_1 ("0.0100000000, 0.0500000000, 0.2000000000, 0.6000000000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0016000000, 0.0050000000, 0.0150000000, 0.0450000000");
+                    values ("0.0318830689, 0.0409113641, 0.0674724079, 0.1449089216, 0.3840532184", \
+                        "0.0319895516, 0.0410000062, 0.0675075321, 0.1449228071, 0.3840557179", \
+                        "0.0332402345, 0.0421827495, 0.0684735961, 0.1454004429, 0.3841460003", \
+                        "0.0411943014, 0.0506910009, 0.0772761563, 0.1517700570, 0.3861991201", \
+                        "0.0545879346, 0.0669470318, 0.0972420466, 0.1693255919, 0.3925159698");
                 }
             }
         }

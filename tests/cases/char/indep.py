@@ -1,5 +1,6 @@
 """Independent benches and helpers for tests/test_30_liberty.py,
-test_40_func.py and test_45_balance.py.
+test_33_through.py (the evaluate-through arcs), test_40_func.py and
+test_45_balance.py.
 
 Written apart from tcl/char.tcl, tcl/func.tcl and tcl/balance.tcl: each
 bench here is one ngspice batch deck holding one copy of the cell per
@@ -460,3 +461,112 @@ def pair_energies(corner, rundir, netlist=NETLIST):
     for k, (a, b) in enumerate(pairs):
         out["%s>%s" % ("".join(map(str, a)), "".join(map(str, b)))] = -m["q%d" % k] * vdd
     return out
+
+
+# --- evaluate-through arcs (the specification, section 6) -------------------------
+#
+# The arcs of dpl_nand2 from the tests' own function (func): input rail r
+# (of input j, high under vector v) to the output rail v raises, wherever
+# flipping input j changes the output. Bench of one arc point: the clocked
+# steady state above, CLK at the section 7 input slew, the other rails of
+# the vector at the section 7 lead, and r rising late in every period: its
+# ramp (the table's transition over the slew fraction) starts input_lead_ns
+# after CLK's rising ramp has ended (the convention of the specification's
+# "CLK already high", as tcl/char.tcl writes it in its head comment). Here
+# H = max(T/2, R/2 + lead + Rl + T/4): a longer evaluate phase than the
+# characterization's (an eighth of the period after the late ramp), so that
+# the bench's own timing differs from the deck's.
+
+def through_triples():
+    """[(rail, out_rail, bits)] of dpl_nand2 from func()."""
+    out = []
+    for j, name in enumerate(INPUTS):
+        for pol, r in ((1, "T"), (0, "F")):
+            for bits in VECTORS:
+                if bits[j] != pol:
+                    continue
+                flip = list(bits)
+                flip[j] = 1 - pol
+                if func(bits) != func(tuple(flip)):
+                    out.append(("%s_%s" % (name, r), "X_T" if func(bits) else "X_F", bits))
+    return out
+
+
+def through_point(corner, in_slew, load_pf, rundir, netlist=NETLIST, wait=None):
+    """Each (rail, vector) of through_triples in its own copy of the cell,
+    measured in period WARMUP (and WARMUP - 1). WAIT: the time from the end
+    of CLK's rising ramp to the start of the late rail's (default
+    functional.input_lead_ns). Returns {(rail, bits): {to, d, tr, d_before}}:
+    the late rail's 50 % rise to the output rail's 50 % rise, the output
+    rail's 20-80 % rise (ns), and the delay one period earlier."""
+    sp = spec()
+    vdd = sp["corners"][corner]["vdd"]
+    frac = (sp["liberty"]["slew_upper_pct"] - sp["liberty"]["slew_lower_pct"]) / 100.0
+    T = sp["functional"]["period_ns"][corner]
+    lead = sp["functional"]["input_lead_ns"]
+    R = sp["functional"]["input_slew_ns"] / frac
+    Ri = R
+    Rl = in_slew / frac
+    wait = lead if wait is None else wait
+    start = R / 2 + wait
+    H = max(T / 2.0, start + Rl + T / 4.0)
+    h = sp["liberty"]["delay_threshold_pct"] / 100.0 * vdd
+    lo = sp["liberty"]["slew_lower_pct"] / 100.0 * vdd
+    hi = sp["liberty"]["slew_upper_pct"] / 100.0 * vdd
+    n = WARMUP + 1
+    lines = header(corner, netlist)
+    ck = [(0, 0)]
+    for k in range(n):
+        r50, f50 = 2 * k * H + H, 2 * (k + 1) * H
+        ck += [(r50 - R / 2, 0), (r50 + R / 2, vdd), (f50 - R / 2, vdd), (f50 + R / 2, 0)]
+    lines.append("vck ck 0 " + pwl(ck))
+    meas = []
+    cases = through_triples()
+    for c, (rail, to, bits) in enumerate(cases):
+        conn = {"CLK": "ck", "VGND": "0", "VNB": "0", "VPWR": "p%d" % c, "VPB": "p%d" % c}
+        lines.append("vdd%d p%d 0 %g" % (c, c, vdd))
+        for name, b in zip(INPUTS, bits):
+            for r, lev in (("T", b), ("F", 1 - b)):
+                pin = "%s_%s" % (name, r)
+                node = ("j%d%s" % (c, pin)).lower()
+                conn[pin] = node
+                if not lev:
+                    lines.append("v%s %s 0 0" % (node, node))
+                    continue
+                pts = [(0, 0)]
+                for k in range(n):
+                    r50, f50 = 2 * k * H + H, 2 * (k + 1) * H
+                    if pin == rail:
+                        t0, ramp = r50 + start, Rl
+                    else:
+                        t0, ramp = r50 - lead - Ri / 2, Ri
+                    pts += [(t0, 0), (t0 + ramp, vdd), (f50 - Ri / 2, vdd), (f50 + Ri / 2, 0)]
+                lines.append("v%s %s 0 %s" % (node, node, pwl(pts)))
+        for r in ("T", "F"):
+            conn["X_%s" % r] = "y%d%s" % (c, r.lower())
+            lines.append("cy%d%s y%d%s 0 %gp" % (c, r.lower(), c, r.lower(), load_pf))
+        lines.append("x%d %s %s" % (c, " ".join(conn[p] for p in PORTS), CELL))
+        late = conn[rail]
+        out = "y%d%s" % (c, to[-1].lower())
+        for k in (WARMUP - 1, WARMUP):
+            td = 2 * k * H + H / 2          # mid-precharge: every rail low
+            meas += [
+                ".meas tran d%d_%d TRIG v(%s) VAL=%g TD=%gn RISE=1 TARG v(%s) VAL=%g TD=%gn RISE=1"
+                % (c, k, late, h, td, out, h, td),
+                ".meas tran s%d_%d TRIG v(%s) VAL=%g TD=%gn RISE=1 TARG v(%s) VAL=%g TD=%gn RISE=1"
+                % (c, k, out, lo, td, out, hi, td)]
+    lines.append(".tran 1p %.6gn 0 2p" % (2 * n * H))
+    lines += meas + [".end"]
+    m = meas_values(ngspice("\n".join(lines) + "\n", rundir))
+    res = {}
+    for c, (rail, to, bits) in enumerate(cases):
+        d, tr, db = need(m, ["d%d_%d" % (c, WARMUP), "s%d_%d" % (c, WARMUP), "d%d_%d" % (c, WARMUP - 1)], rundir)
+        res[(rail, bits)] = {"to": to, "d": d * 1e9, "tr": tr * 1e9, "d_before": db * 1e9}
+    return res
+
+
+def through_worst(meas, rail, to, key):
+    """The largest figure KEY over the vectors of arc RAIL -> TO."""
+    vals = [x[key] for (r, _), x in meas.items() if r == rail and x["to"] == to]
+    assert vals, "no vector of arc %s -> %s" % (rail, to)
+    return max(vals)

@@ -28,10 +28,10 @@ expected report (a missing or garbled one fails the run).
 | G6 | the committed merged Liberty files | `axle::g6` |
 | G7 | each cell's committed LEF against the regenerated one | `axle::g7` |
 | G8 | each committed Liberty piece and each merged `lib/axle__<corner>.lib` against the regenerated one | `axle::liberty_compare` |
-| G9 | each committed Verilog model against the committed tt Liberty | `axle::g9` |
-| G10 | one arc per logic cell and CI corner, re-simulated by an independent bench: the clocked vector stream of section 7 (every ordered pair, two warm-up periods) at the arc's CLK transition and load, the worst evaluation of the arc's rail against the table entry | `scripts/resim.py` |
+| G9 | each committed Verilog model against the committed tt Liberty: the CLK paths and one `posedge` path per evaluate-through arc; the Liberty's combinational groups checked against the arcs of the cell's function (positive_unate, `cell_rise` and `rise_transition` only) | `axle::g9` |
+| G10 | one arc per logic cell and CI corner, re-simulated by an independent bench: the clocked vector stream of section 7 (every ordered pair, two warm-up periods) at the arc's CLK transition and load, the worst evaluation of the arc's rail against the table entry; and the first evaluate-through arc of the cell's function, on its own stream with that input rail late (CLK at the section 7 slew); the verdict rests on both | `scripts/resim.py` |
 | G11 | each cell's GDS against every sky130_fd_sc_hd cell | `axle::xor_hd` |
-| G12 | the block spine3 | `make -C flow spine3` |
+| G12 | the block spine3: route, OpenSTA, Magic DRC, KLayout DRC, LVS, and the block after extraction (`flow/common/blocksim.py`: ngspice on Magic's extraction of the routed GDS with parasitic capacitance at each CI corner, every phase against the block's Verilog model run by Icarus Verilog, the latest output arrival within `block.sta_vs_sim_tol` of OpenSTA's) | `make -C flow spine3` |
 | G13 | each cell's generator netlist | `axle::lint` |
 | pins | each cell's committed LEF against its layout (section 2 pin rules) and the LEF conventions of section 4 (CLASS, SYMMETRY, each pin's DIRECTION, USE and the rails' SHAPE ABUTMENT) | `axle::pins` |
 | compare | each logic cell beside its kit cell (section 16); a missed delay target is a field of a passing report and a row of docs/unmet.tsv | `scripts/compare.py` (the kit cell extracted by `axle::extract_kit`); writes docs/compare.md |
@@ -78,7 +78,7 @@ schematic written from the circuit).
   written when `make check` starts), a missing field, or a field that
   contradicts a `pass` fails the run.
 - `build/arrays/`: cells between two taps, abutment arrays.
-- `build/blocks/<block>/`: the routed block.
+- `build/blocks/<block>/`: the routed block; `magic/pex/<block>.pex.spice` (the extraction for simulation), `sim/<corner>/` (deck, waveform, Verilog testbench, model samples), `<block>.sim.<corner>.rpt`.
 - `build/run/compare_<cn>/`: the section 16 bench of one cell (deck, log), `kit/` (the kit cell's extraction) and `openroad/` (the LEF sizes and kit Liberty figures read by OpenROAD).
 
 ## Placement
@@ -100,6 +100,17 @@ characterization. Leakage: CLK high from the end of the measured evaluate
 phase; CLK low from a clocked run whose clock is then held low until the
 supply current settles (at the functional period it does not settle
 within a phase). ngspice runs with HOME set to its run folder.
+
+## Evaluate-through arcs (tcl/char.tcl)
+For each input rail and each output rail its rise can raise (the Boolean
+difference of the function in the cell registry), one run per input rail,
+vector and grid point, in the same clocked steady state: CLK at
+`functional.input_slew_ns`; the other rails of the vector rise at the
+section 7 lead; the late rail's ramp starts `input_lead_ns` after CLK's ramp
+ends; the half period is stretched to hold that ramp and the output's rise.
+Delay from the rail's 50 % to the output rail's 50 %, the worst over the
+arc's vectors; written as combinational, positive_unate timing groups with
+`cell_rise` and `rise_transition` only, beside the CLK arcs and setup.
 
 ## Committed views
 `lef/<cn>.lef`, `verilog/<cn>.v`, `lib/pieces/<cn>__<corner>.lib`, merged
