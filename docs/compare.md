@@ -6,7 +6,7 @@ section 16.
 
 ## Run
 
-- 2026-12-17, `make compare` at tt_025C_1v80, commit 01ff985f693f with uncommitted changes to bin/axle, scripts/compare.py, tcl/char.tcl, tcl/extract.tcl, tcl/liberty.tcl, tcl/main.tcl, tcl/verilog.tcl
+- 2026-12-17, `make compare` at tt_025C_1v80, commit 5bb65da52f45
 - kit sky130A, sky130_fd_sc_hd 2a8fc299668d; ngspice 45, Magic 8.3.629, OpenROAD 26Q2
 
 These lines name the run that made the figures below. A later run whose
