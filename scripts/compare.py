@@ -114,6 +114,9 @@ import shutil
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from axle_report import read_report as read_any, write_report  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WARMUP = 2  # full clock periods before the first measured evaluation
 TMAX = "2p"  # largest time step (ngspice's own control refines the edges)
@@ -792,16 +795,6 @@ def say(msg):
     print("compare: %s" % msg, flush=True)
 
 
-def write_report(path, verdict, pairs):
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    tmp = path + ".tmp%d" % os.getpid()
-    with open(tmp, "w") as f:
-        f.write("verdict: %s\n" % verdict)
-        for k, v in pairs:
-            f.write("%s: %s\n" % (k, str(v).replace("\n", " ")))
-    os.replace(tmp, path)
-
-
 def remove(path):
     if os.path.lexists(path):
         os.remove(path)
@@ -810,18 +803,13 @@ def remove(path):
 # --- docs/compare.md --------------------------------------------------------------
 
 def read_report(path):
-    if not os.path.isfile(path):
-        raise Fail("missing report %s" % path)
-    with open(path) as f:
-        lines = f.read().splitlines()
-    if not lines or lines[0] not in ("verdict: pass", "verdict: fail"):
-        raise Fail("report %s: first line is not a verdict" % path)
-    r = {"verdict": lines[0].split(": ", 1)[1]}
-    for n, l in enumerate(lines[1:], start=2):
-        k, sep, v = l.partition(": ")
-        if not sep or not k:
-            raise Fail("report %s line %d: not 'key: value': %r" % (path, n, l[:60]))
-        r[k] = v
+    """The fields of a report (the shared reader), with its verdict under
+    the key `verdict`; a missing or garbled report raises Fail."""
+    verdict, fields, _, problem = read_any(path)
+    if problem:
+        raise Fail("report %s: %s" % (path, problem))
+    r = {"verdict": verdict}
+    r.update(fields)
     return r
 
 

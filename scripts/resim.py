@@ -83,6 +83,9 @@ import shutil
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from axle_report import write_report  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ARC_I = 3   # index_1 position: CLK transition
 ARC_J = 1   # index_2 position: load
@@ -482,16 +485,6 @@ def allowed(table_ns, rel, abs_ns):
 def judge(table_ns, measured_ns, rel, abs_ns):
     """True when MEASURED lies within REL or ABS_NS (whichever larger) of TABLE."""
     return abs(measured_ns - table_ns) <= allowed(table_ns, rel, abs_ns)
-
-
-def write_report(path, verdict, pairs):
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    tmp = path + ".tmp%d" % os.getpid()
-    with open(tmp, "w") as f:
-        f.write("verdict: %s\n" % verdict)
-        for k, v in pairs:
-            f.write("%s: %s\n" % (k, str(v).replace("\n", " ")))
-    os.replace(tmp, path)
 
 
 def remove(path):

@@ -30,6 +30,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from axle_report import read_report  # noqa: E402  (the shared reader)
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC_PATH = os.environ.get("AXLE_SPEC") or os.path.join(ROOT, "docs", "spec", "spec.json")
 
@@ -43,39 +46,6 @@ class Miss(Exception):
 
 
 # ---- reading -------------------------------------------------------------------
-def read_report(path):
-    """(verdict, fields, lines, problem). fields: key -> value (first line
-    excluded); lines: the `key: value` lines in order."""
-    if not os.path.isfile(path):
-        return None, {}, [], "missing report"
-    with open(path, encoding="utf-8", errors="replace") as fh:
-        lines = fh.read().splitlines()
-    if not lines:
-        return None, {}, [], "empty report"
-    first = lines[0].strip()
-    if first not in ("verdict: pass", "verdict: fail"):
-        return None, {}, [], "first line is not a verdict: %r" % first[:60]
-    verdict = first.split(": ", 1)[1]
-    fields, pairs, dup = {}, [], ""
-    for n, ln in enumerate(lines[1:], start=2):
-        if not ln.strip():
-            continue
-        if ":" not in ln:
-            return None, {}, [], "unparsed line %d: %r" % (n, ln[:60])
-        k, _, v = ln.partition(":")
-        k, v = k.strip(), v.strip()
-        if not k:
-            return None, {}, [], "line %d has no key: %r" % (n, ln[:60])
-        if k in fields:
-            # a fail may list several lines of one kind (`error:` per DRC
-            # error); a pass gives each field once
-            dup = dup or "field %s given twice (%r, then %r)" % (k, fields[k][:40], v[:40])
-        else:
-            fields[k] = v
-        pairs.append((k, v))
-    if dup and verdict == "pass":
-        return None, {}, [], dup
-    return verdict, fields, pairs, ""
 
 
 def unmet_ids(path):

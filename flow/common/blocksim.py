@@ -81,6 +81,9 @@ import shutil
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "scripts"))
+from axle_report import read_figures, write_report  # noqa: E402  (the shared reader and writer)
+
 WARMUP = 2            # full periods of the same vector before the measured one
 CASES = ("lead", "sdc")
 MAX_STEP_NS = 0.005   # ngspice's largest time step
@@ -440,19 +443,12 @@ def rise_cross(t, v, level, a, b):
 # OpenSTA's figures
 # ---------------------------------------------------------------------------
 def read_sta(path, block):
+    """OpenSTA's figures (flow/common/sta.tcl), read by the shared reader."""
     if not os.path.isfile(path):
         raise Fail("block %s: missing STA figures %s" % (block, path))
-    lines = open(path).read().split("\n")
-    while lines and lines[-1] == "":
-        lines.pop()
-    fig = {}
-    for n, l in enumerate(lines, start=1):
-        if ":" not in l:
-            raise Fail("block %s: STA figures %s: unparsed line %d: '%s'" % (block, path, n, l[:60]))
-        k, _, v = l.partition(":")
-        fig[k.strip()] = v.strip()
-    if not lines or lines[-1] != "end: sta":
-        raise Fail("block %s: STA figures %s are truncated (no last line 'end: sta')" % (block, path))
+    fig, problem = read_figures(path, "sta")
+    if problem:
+        raise Fail("block %s: STA figures: %s" % (block, problem))
     return fig
 
 
@@ -718,15 +714,9 @@ def compare(spec, corner, c, sta_path, sdc_path, block, rails, arr, figs, why):
 
 
 def write(out, verdict, figs, why):
-    lines = ["verdict: %s" % verdict] + ["%s: %s" % kv for kv in figs]
-    lines.append("reason: %s" % ("; ".join(why) if why else "ok"))
-    lines.append("end: blocksim")
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    tmp = out + ".tmp%d" % os.getpid()
-    with open(tmp, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-    os.replace(tmp, out)
-    return verdict
+    """The report: the figures, a `reason:` line and `end: blocksim` last."""
+    return write_report(out, verdict, figs,
+                        [("reason", "; ".join(why) if why else "ok"), ("end", "blocksim")])
 
 
 def judge_to(out, spec, a, extra=()):

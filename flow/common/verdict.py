@@ -27,6 +27,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "scripts"))
+from axle_report import read_figures, write_report  # noqa: E402  (the shared reader and writer)
+
 TIMING_KEYS = ["block", "corner", "rc", "rcx_rules", "setup_wns_ns", "hold_wns_ns",
                "setup_tns_ns", "hold_tns_ns", "setup_violations", "hold_violations",
                "endpoints", "unconstrained_endpoints", "max_slew_violations",
@@ -34,25 +37,6 @@ TIMING_KEYS = ["block", "corner", "rc", "rcx_rules", "setup_wns_ns", "hold_wns_n
 ROUTE_KEYS = ["block", "drc_markers", "unrouted_nets"]
 COUNTS = ["setup_violations", "hold_violations", "unconstrained_endpoints",
           "max_slew_violations", "max_fanout_violations", "max_capacitance_violations"]
-
-
-def read_figures(path, end):
-    """key -> value of a `key: value` file whose last line is `end: END`.
-    Returns (dict, error)."""
-    if not os.path.isfile(path):
-        return {}, "missing %s" % path
-    lines = open(path).read().split("\n")
-    while lines and lines[-1] == "":
-        lines.pop()
-    fig = {}
-    for i, l in enumerate(lines):
-        if ": " not in l and not l.endswith(":"):
-            return fig, "unparsed line %d of %s: '%s'" % (i + 1, path, l[:60])
-        k, _, v = l.partition(":")
-        fig[k.strip()] = v.strip()
-    if not lines or lines[-1] != "end: " + end:
-        return fig, "truncated %s (no last line 'end: %s')" % (path, end)
-    return fig, ""
 
 
 def number(fig, key, why):
@@ -80,17 +64,9 @@ def count(fig, key, why):
 
 
 def write(out, kind, verdict, figs, why):
-    lines = ["verdict: %s" % verdict]
-    for k, v in figs:
-        lines.append("%s: %s" % (k, v))
-    lines.append("reason: %s" % ("; ".join(why) if why else "ok"))
-    lines.append("end: %s" % kind)
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    tmp = out + ".tmp%d" % os.getpid()
-    with open(tmp, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-    os.replace(tmp, out)
-    return verdict
+    """The report: the figures, a `reason:` line and `end: KIND` last."""
+    return write_report(out, verdict, figs,
+                        [("reason", "; ".join(why) if why else "ok"), ("end", kind)])
 
 
 def drt_count(path, why):
