@@ -361,41 +361,37 @@ proc axle::vlog::g9_compare {name cn vfile lib tol} {
             axle::fail "$vfile: unparsed timing line '[string trim $line]'"
         }
     }
-    set n 0
-    set bad 0
-    set worst 0.0
-    set wkey none
-    set first none
+    # every delay of the model beside its Liberty entry: {key verilog liberty}
+    set pairs {}
     foreach rail [axle::char::out_rails $name] {
         if {![dict exists $found $rail]} { axle::fail "$vfile: no CLK => $rail delay" }
         foreach vv [dict get $found $rail] lv [dict get $dl $rail] edge {rise fall} {
-            incr n
-            set d [expr {abs($vv - $lv)}]
-            if {$d > $worst} {
-                set worst $d
-                set wkey "$rail $edge"
-            }
-            if {$d > $tol} {
-                incr bad
-                if {$first eq "none"} { set first "$rail $edge: Verilog $vv ns, Liberty $lv ns" }
-            }
+            lappend pairs [list "$rail $edge" $vv $lv]
         }
     }
     set nt 0
     dict for {k lv} $tl {
         lassign $k r o
         if {![dict exists $thru $k]} { axle::fail "$vfile: no posedge $r => $o delay" }
-        set vv [dict get $thru $k]
-        incr n
+        lappend pairs [list "$r -> $o rise" [dict get $thru $k] $lv]
         incr nt
+    }
+    set n 0
+    set bad 0
+    set worst 0.0
+    set wkey none
+    set first none
+    foreach p $pairs {
+        lassign $p key vv lv
+        incr n
         set d [expr {abs($vv - $lv)}]
         if {$d > $worst} {
             set worst $d
-            set wkey "$r -> $o rise"
+            set wkey $key
         }
         if {$d > $tol} {
             incr bad
-            if {$first eq "none"} { set first "$r -> $o rise: Verilog $vv ns, Liberty $lv ns" }
+            if {$first eq "none"} { set first "$key: Verilog $vv ns, Liberty $lv ns" }
         }
     }
     return [list compared $n compared_through $nt liberty_through_groups $ngroups failed $bad \
