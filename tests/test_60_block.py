@@ -40,6 +40,7 @@ import json
 import os
 import re
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
@@ -56,19 +57,15 @@ OUT = BUILD / "blocks" / "spine3"
 CI = SPEC["ci_corners"]
 
 
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "block"))
+import rpt  # noqa: E402  (the block tests' run and report helpers)
+
+
 def run(cmd, **kw):
-    return subprocess.run([str(c) for c in cmd], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=600, **kw)
+    return rpt.run(cmd, timeout=600, **kw)
 
 
-def report(path):
-    lines = Path(path).read_text().splitlines()
-    assert lines and re.match(r"^verdict: (pass|fail)$", lines[0]), f"{path}: no verdict line"
-    d = {}
-    for l in lines:
-        k, _, v = l.partition(": ")
-        d.setdefault(k, v)
-    return d
+report = rpt.report
 
 
 # --------------------------------------------------------------------------

@@ -70,19 +70,15 @@ summary = load("summary_mod", ROOT / "scripts" / "summary.py")
 blocksim = load("blocksim_mod", BLOCKSIM)
 
 
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "block"))
+import rpt  # noqa: E402  (the block tests' run and report helpers)
+
+
 def run(cmd, **kw):
-    return subprocess.run([str(c) for c in cmd], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=900, **kw)
+    return rpt.run(cmd, timeout=900, **kw)
 
 
-def report(path):
-    lines = Path(path).read_text().splitlines()
-    assert lines and re.match(r"^verdict: (pass|fail)$", lines[0]), f"{path}: no verdict line"
-    d = {}
-    for l in lines:
-        k, _, v = l.partition(": ")
-        d.setdefault(k, v)
-    return d
+report = rpt.report
 
 
 @pytest.fixture(scope="module")
